@@ -1,3 +1,32 @@
+.subckt ptat_resistor TOP BOTTOM SUB tcorner={temp_c}
+
+* TEMPERATURE COEFFICIENT
+* ngspice drops res_xhigh_po's tc1 and tc2, because the kit's body is a behavioural element. Each
+* body length is scaled by the kit's own coefficient instead, taken at tcorner (the corner's
+* temp_c) with the kit's sheet resistance, so R(T) follows the kit and no simulator temperature is read.
+.param rtc1 = {-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs}
+.param rdt = {tcorner - 25}
+.param rscale = {1 + rtc1*rdt + 2.7e-6*rdt*rdt}
+* leff = l - 0.0592 in the kit's model, so the body scales exactly
+.param rsegment = {0.0592 + (176.7 - 0.0592)*rscale}
+
+* ten equal 176.7 um segments of a serpentine at 25 C; I_P scales as 1/length, 1767 um gives 4.8 nA at tt
+* short segments keep the kit model away from its false operating point at hundreds of volts
+XR1 TOP R1 SUB sky130_fd_pr__res_xhigh_po w=0.35 l={rsegment}
+XR2 R1 R2 SUB sky130_fd_pr__res_xhigh_po w=0.35 l={rsegment}
+XR3 R2 R3 SUB sky130_fd_pr__res_xhigh_po w=0.35 l={rsegment}
+XR4 R3 R4 SUB sky130_fd_pr__res_xhigh_po w=0.35 l={rsegment}
+XR5 R4 R5 SUB sky130_fd_pr__res_xhigh_po w=0.35 l={rsegment}
+XR6 R5 R6 SUB sky130_fd_pr__res_xhigh_po w=0.35 l={rsegment}
+XR7 R6 R7 SUB sky130_fd_pr__res_xhigh_po w=0.35 l={rsegment}
+XR8 R7 R8 SUB sky130_fd_pr__res_xhigh_po w=0.35 l={rsegment}
+XR9 R8 R9 SUB sky130_fd_pr__res_xhigh_po w=0.35 l={rsegment}
+XR10 R9 BOTTOM SUB sky130_fd_pr__res_xhigh_po w=0.35 l={rsegment}
+
+* WIRE LOADS
+Cw1 R5 SUB 20f
+.ends ptat_resistor
+
 .subckt ptat VDD VSS IP
 
 * PAIR

@@ -55,17 +55,28 @@ def test_run_folder_rejects_a_missing_folder(monkeypatch, tmp_path, folder):
 def test_corner(monkeypatch, vdd, temp, expected):
     monkeypatch.setenv("SIGNOFF_VDD", vdd)
     monkeypatch.setenv("SIGNOFF_TEMP", temp)
+    monkeypatch.setenv("SIGNOFF_TEMP_C", temp)
     assert bench.corner() == expected
 
 
-@pytest.mark.parametrize("vdd, temp", [(None, "27"), ("1.8", None), ("1.8V", "27"), ("1.8", "")])
-def test_corner_rejects_a_missing_or_garbled_corner(monkeypatch, vdd, temp):
-    for name, value in (("SIGNOFF_VDD", vdd), ("SIGNOFF_TEMP", temp)):
+@pytest.mark.parametrize("vdd, temp, temp_c", [(None, "27", "27"), ("1.8", None, "27"), ("1.8", "27", None),
+                                               ("1.8V", "27", "27"), ("1.8", "", "27"), ("1.8", "27", "27C")])
+def test_corner_rejects_a_missing_or_garbled_corner(monkeypatch, vdd, temp, temp_c):
+    for name, value in (("SIGNOFF_VDD", vdd), ("SIGNOFF_TEMP", temp), ("SIGNOFF_TEMP_C", temp_c)):
         if value is None:
             monkeypatch.delenv(name, raising=False)
         else:
             monkeypatch.setenv(name, value)
     with pytest.raises(RuntimeError, match="corner"):
+        bench.corner()
+
+
+@pytest.mark.parametrize("temp, temp_c", [("0", "27"), ("27", "0"), ("70", "69")])
+def test_corner_rejects_temp_c_apart_from_the_temperature(monkeypatch, temp, temp_c):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", temp)
+    monkeypatch.setenv("SIGNOFF_TEMP_C", temp_c)
+    with pytest.raises(RuntimeError, match="temp_c"):
         bench.corner()
 
 

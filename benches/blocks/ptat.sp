@@ -21,6 +21,15 @@ vipc ipc 0 pwl(0 0 {tramp} 0.3 3m 0.3 3.5m 1.0)
 * TEMPERATURE PROBE
 btemp tk 0 v=temper
 
+* RESISTOR COEFFICIENT
+* A copy of the PTAT resistor at the corner's temp_c and one held at 25 C, each with 0.1 V across it.
+* The expected ratio takes the simulator's temperature, so a temp_c that disagrees with it fails too.
+vrt rt 0 0.1
+xrt rt 0 0 ptat_resistor
+vr25 r25 0 0.1
+xr25 r25 0 0 ptat_resistor tcorner=25
+brs rs 0 v={sw_sky130_fd_pr__res_xhigh_po_rs}
+
 * PAIR UNIT REPLICA
 * It has its own source, and its DC sweep runs while the supply ramp still sits at 0 V.
 vrep rep 0 0
@@ -28,7 +37,7 @@ xrept rep rep repm 0 sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=
 xrepb repm rep 0 0 sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .control
-save v(tk) v(VDD) i(vip) i(vdd) i(vipc) i(vrep) v(rep) v(ip)
+save v(tk) v(rs) i(vrt) i(vr25) v(VDD) i(vip) i(vdd) i(vipc) i(vrep) v(rep) v(ip)
 save v(xdut.gn) v(xdut.gp) v(xdut.src) v(xdut.kick)
 save @m.xdut.xkick.msky130_fd_pr__nfet_01v8[id] @m.xdut.xsense.msky130_fd_pr__nfet_01v8[id]
 
@@ -89,6 +98,16 @@ echo "vip_mv = $&vip_mv"
 echo "compliance_pct = $&compliance_pct"
 echo "leak_pct = $&leak_pct"
 echo "standing_pct = $&standing_pct"
+
+* R(temp_c)/R(25 C) against the kit's own coefficient at the simulator's temperature
+let dt = v(tk)[0] - 25
+let tc1 = -1.47e-3 - 5e-7*v(rs)[0]
+let r_ratio = i(vr25)[last]/i(vrt)[last]
+let r_ratio_kit = 1 + tc1*dt + 2.7e-6*dt*dt
+let r_coefficient_error_pct = 100*abs(r_ratio/r_ratio_kit - 1)
+echo "r_ratio = $&r_ratio"
+echo "r_ratio_kit = $&r_ratio_kit"
+echo "r_coefficient_error_pct = $&r_coefficient_error_pct"
 set ip_value = $&ip_end
 set ut_value = $&ut
 

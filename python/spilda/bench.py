@@ -22,11 +22,18 @@ def run_folder():
 
 
 def corner():
-    """Supply and temperature of the run, as the sign-off tool sets them."""
+    """Supply and temperature of the run, as the sign-off tool sets them.
+
+    The PTAT resistor takes its coefficient from the parameter temp_c, so a run whose temp_c differs
+    from the simulator's temperature fails here.
+    """
     try:
-        return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+        vdd, temp, temp_c = (float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_TEMP_C"))
     except (KeyError, ValueError) as error:
         raise RuntimeError(f"the corner is not set: {error}") from None
+    if abs(temp_c - temp) > 1e-6:
+        raise RuntimeError(f"the corner sets temp_c = {temp_c:g} but the simulator runs at {temp:g} C")
+    return vdd, temp
 
 
 def emit(name, value):
