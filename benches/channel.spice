@@ -9,4 +9,4 @@ Ren ENABLE TEST_EN 1k
 Rpad PAD ITEST 1k
 
 .nodeset v(xdut.vin)=0.32 v(xdut.vbp)=0.34 v(xdut.vlp)=0.34 v(xdut.vref)=0.34 v(xdut.ib1)=0.34 v(xdut.ib2)=0.34
-.nodeset v(xdut.xcore.s1)=0.08 v(xdut.xcore.s2)=0.08
+.nodeset v(xdut.s1)=0.08 v(xdut.s2)=0.08

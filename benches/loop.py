@@ -7,14 +7,17 @@ from spilda.loop import break_net, phase_margin, tian
 from spilda.waves import read_table
 
 # LOOPS
-# each loop is cut at the listed pins (0 is a device's first pin) inside the subcircuit at that path.
+# Each loop is cut at the listed pins (0 is a device's first pin) inside the subcircuit at that path. The
+# followers are cut at the core's sink-gate ports (pins 12 and 13 of XCORE in the channel's top level),
+# which stay schematic when the core is extracted and its devices are renumbered.
 # The input loop is cut at the follower's gate. Cut at VIN or IIN, the opened loop showed a phase lead
 # of 180 deg near 120 Hz, poles of the opened circuit in the right half plane that the closed loop
 # lacks, and the unwrapped phase then gave a margin of -58 deg. The likely cause is the negative input
 # resistance of a follower with a capacitive load, left on the high-impedance integrator node.
+TOP = Path("cells/spilda.spice")
 LOOPS = {
-    "follower_bp": ("core", "xdut.xcore", "IB1", [("XMS1", 1)]),
-    "follower_lp": ("core", "xdut.xcore", "IB2", [("XMS2", 1)]),
+    "follower_bp": ("spilda", "xdut", "IB1", [("XCORE", 12)]),
+    "follower_lp": ("spilda", "xdut", "IB2", [("XCORE", 13)]),
     "input": ("log_in", "xdut.xlog", "DRIVE", [("XMFOL", 1)]),
 }
 
@@ -41,19 +44,30 @@ def probed(text, subckt, net, pins, run):
 
 folder = bench.run_folder()
 vdd, temp = bench.corner()
-netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+texts = {"cells": Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "top": TOP.read_text()}
+fixture = Path("benches/channel.spice").read_text()
+if f".include {TOP}" not in fixture:
+    raise RuntimeError(f"benches/channel.spice does not include {TOP}")
 
 margins = {}
 for loop, (subckt, path, net, pins) in LOOPS.items():
+    part = "top" if subckt == "spilda" else "cells"
     runs = []
     for run in (1, 2):
-        copy = folder / f"cells_{loop}_{run}.spice"
-        copy.write_text(probed(netlist, subckt, net, pins, run))
-        # v(x) is read on the cut side, which is the probe's node less its AC value
         name = f"{loop}_{run}"
-        bench.simulate_channel(folder, name, f"Spilda loop gain of {loop}, run {run}", copy,
+        copies = {"cells": folder / "cells.spice", "top": folder / "spilda.spice"}
+        copies[part] = folder / f"{part}_{name}.spice"
+        copies[part].write_text(probed(texts[part], subckt, net, pins, run))
+        for other, text in texts.items():
+            if other != part:
+                copies[other].write_text(text)
+        channel = folder / f"channel_{name}.spice"
+        channel.write_text(fixture.replace(f".include {TOP}", f".include {copies['top']}")
+                           .replace(".include benches/", f".include {Path.cwd() / 'benches'}/"))
+        # v(x) is read on the cut side, which is the probe's node less its AC value
+        bench.simulate_channel(folder, name, f"Spilda loop gain of {loop}, run {run}", copies["cells"],
                                ANALYSES.format(name=name, cut=f"{path}.{net.lower()}_tian", path=path),
-                               vdd, temp)
+                               vdd, temp, channel=channel)
         table = read_table(folder / f"loop_{name}.txt")
         runs.append((table["frequency"].real, table[f"v({path}.{net.lower()}_tian)"],
                      table[f"i(v.{path}.vtian)"]))

@@ -6,11 +6,12 @@ from spilda.waves import read_figures, read_table
 
 # NOMINAL DESIGN VALUES
 # The prediction reads only the test current and the temperature. C is the state node's capacitance,
-# MIM plus gates, from the core block bench at tt. n is the loop's effective slope factor at tt,
-# (ITEST/100)/(2 pi f0 C U_T) from this bench, against 1.46 for a lone E-cell device.
+# MIM and native gates with C1 and C2 averaged, from the core block bench at tt. n is the loop's
+# effective slope factor at tt, (ITEST/100)/(2 pi f0 C U_T) from this bench, against 1.46 for a lone
+# E-cell device.
 RATIO = 100
-CAPACITANCE = 21.1e-12
-SLOPE = 1.41
+CAPACITANCE = 22.2e-12
+SLOPE = 1.405
 
 folder = bench.run_folder()
 vdd, temp = bench.corner()

@@ -1,21 +1,19 @@
-.subckt core VDD VSS VIN VBP VLP VREF IB1 IB2 VCN VCP
+.subckt core VDD VSS VIN VBP VLP VREF IB1 IB2 VCN VCP S1 S2 G1 G2
 
 * NODE 1 (BP STATE)
-* C1 is ten 31 um squares of MIM, 19.4 pF, sized with the gates on the node for f0 = 1 kHz at I_O = 4.8 nA
+* C1 is three 31 um squares of MIM (5.8 pF) and 4860 um2 of native gate (14.6 pF), about 22 pF with the other gates
 XC1a VBP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XC1b VBP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XC1c VBP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XC1d VBP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XC1e VBP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XC1f VBP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XC1g VBP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XC1h VBP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XC1i VBP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XC1j VBP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* Gate oxide, whose thickness the kit's corners do not move, carries three quarters of C. The native
+* thick-oxide nfets are inverted at the state's 0.27 V to 0.37 V with source, drain and body on VSS, and
+* move under 0.5 % over the corners (3 fF/um2). Thin-oxide pfets inverted from VDD coupled the supply
+* into the states and lost 7 % at 1.62 V; on VSS in accumulation they lost 10 % to 30 % at ff and 70 C.
+XG1 VSS VBP VSS VSS sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=100.58 ps=100.58 m=54
 
 * source-node follower, reference at I_B = 4 I_O
 XMR1 IB1 VBP S1 S1 sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.6 as=18.6 pd=129 ps=129 m=4 $ four E units, so the E cells carry I_O X_k/X_j
-XMS1 S1 IB1 VSS VSS sky130_fd_pr__nfet_01v8 w=52 l=2 ad=15 as=15 pd=105 ps=105 $ gate near the states at 6.5 I_O
+XMS1 S1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=52 l=2 ad=15 as=15 pd=105 ps=105 $ 6.5 I_O; its gate is a port, joined to IB1 above, so the loop can be cut there
 XCY1 IB1 VSS sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF, 70 deg against the source-node pole
 
 * E+ from the input and from the reference, summed into one mirror
@@ -38,16 +36,14 @@ XMI3 VBP VLP S1 S1 sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.6 as=18.6 pd=129 ps=12
 XC2a VLP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XC2b VLP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XC2c VLP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XC2d VLP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XC2e VLP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XC2f VLP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XC2g VLP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XC2h VLP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XC2i VLP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XC2j VLP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* Gate oxide, whose thickness the kit's corners do not move, carries three quarters of C. The native
+* thick-oxide nfets are inverted at the state's 0.27 V to 0.37 V with source, drain and body on VSS, and
+* move under 0.5 % over the corners (3 fF/um2). Thin-oxide pfets inverted from VDD coupled the supply
+* into the states and lost 7 % at 1.62 V; on VSS in accumulation they lost 10 % to 30 % at ff and 70 C.
+XG2 VSS VLP VSS VSS sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=100.58 ps=100.58 m=54
 
 XMR2 IB2 VLP S2 S2 sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.6 as=18.6 pd=129 ps=129 m=4 $ four E units, so the E cells carry I_O X_k/X_j
-XMS2 S2 IB2 VSS VSS sky130_fd_pr__nfet_01v8 w=52 l=2 ad=15 as=15 pd=105 ps=105 $ gate near the states at 6.5 I_O
+XMS2 S2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=52 l=2 ad=15 as=15 pd=105 ps=105 $ 6.5 I_O; gate joined to IB2 above
 XCY2 IB2 VSS sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF, 70 deg against the source-node pole
 
 * E+ from node 1

@@ -8,9 +8,9 @@
 .param rdt = {tcorner - 25}
 .param rscale = {1 + rtc1*rdt + 2.7e-6*rdt*rdt}
 * leff = l - 0.0592 in the kit's model, so the body scales exactly
-.param rsegment = {0.0592 + (176.7 - 0.0592)*rscale}
+.param rsegment = {0.0592 + (155.7 - 0.0592)*rscale}
 
-* ten equal 176.7 um segments of a serpentine at 25 C; I_P scales as 1/length, 1767 um gives 4.8 nA at tt
+* ten equal 155.7 um segments of a serpentine at 25 C; I_P scales as 1/length, 1557 um gives 4.8 nA at tt
 * short segments keep the kit model away from its false operating point at hundreds of volts
 XR1 TOP R1 SUB sky130_fd_pr__res_xhigh_po w=0.35 l={rsegment}
 XR2 R1 R2 SUB sky130_fd_pr__res_xhigh_po w=0.35 l={rsegment}
@@ -30,31 +30,30 @@ Cw1 R5 SUB 20f
 .subckt ptat VDD VSS IP
 
 * PAIR
-* M1 is one unit and M2 eight, all in weak inversion with the bodies on VSS. A unit is two W=10 L=5
+* M1 is one unit and M2 two, all in weak inversion with the bodies on VSS. A unit is two W=10 L=5
 * devices in series, because the upper one halves the drain-voltage error of the kit's low weak-inversion
 * Early voltage at the same gate area.
 xm1t gn gn m1 VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm1b m1 gn VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2t1 gp gn m2 VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2t2 gp gn m2 VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2t3 gp gn m2 VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2t4 gp gn m2 VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2t5 gp gn m2 VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2t6 gp gn m2 VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2t7 gp gn m2 VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2t8 gp gn m2 VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2b1 m2 gn src VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2b2 m2 gn src VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2b3 m2 gn src VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2b4 m2 gn src VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2b5 m2 gn src VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2b6 m2 gn src VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2b7 m2 gn src VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2b8 m2 gn src VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* COEFFICIENT PATH
+* Four unit tops over one low-threshold device, in parallel with the two units of M2. The low-threshold
+* device weakens against the regular ones as the temperature rises (as exp(dVth/(n U_T)), dVth near 95 mV),
+* so the path's share of M2 falls and V(src) rises by about 890 ppm/K instead of U_T's 3350 ppm/K. That
+* cancels the resistor's own coefficient. The tops limit the path while the low-threshold device is strong,
+* which keeps V(src) close to linear in temperature.
+xm2c1 gp gn mc VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2c2 gp gn mc VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2c3 gp gn mc VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2c4 gp gn mc VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2l mc gn src VSS sky130_fd_pr__nfet_01v8_lvt w=8.5 l=20 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ W sets the coefficient, 170 um2 for matching
 
 * RESISTOR
-* The kit's models put about 1.16 U_T ln 8 across it, not U_T ln 8, because their weak-inversion slope
-* exceeds their body-effect slope.
+* About 1.0 U_T ln 8 at 27 C, 1.08 at 0 C and 0.91 at 70 C, so I_P follows U_T over the resistor at 25 C.
 XR src VSS VSS ptat_resistor
 
 * PFET MIRROR

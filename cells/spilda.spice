@@ -2,7 +2,8 @@
 XPTAT VDD VSS IP ptat
 XBIAS VDD VSS IP VCN VCP IB1 IB2 VREF IIN ITM VBP IFOL VLP bias
 XLOG VDD VSS IIN VIN IFOL VCN log_in
-XCORE VDD VSS VIN VBP VLP VREF IB1 IB2 VCN VCP core
+XCORE VDD VSS VIN VBP VLP VREF IB1 IB2 VCN VCP S1 S2 IB1 IB2 core
+XWELL VDD VSS S1 S2 wells
 XEXP VDD VSS VIN VBP VLP VREF IBP ILP IHP VCN exp_out
 XTEST VDD VSS TEST_EN ITEST ITM test_mirror
 

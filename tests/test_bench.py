@@ -124,7 +124,7 @@ def test_operating_point_of_a_healthy_channel(vdd, temp):
     assert point["i_o"] == pytest.approx(I_O, rel=1e-9)
     assert point["voltages"]["xdut.xptat.src"] == 0.054
     assert point["voltages"]["iin"] == 0.45
-    assert point["voltages"]["xdut.xcore.s1"] == 0.08
+    assert point["voltages"]["xdut.s1"] == 0.08
     assert point["currents"] == {"v.xdut.vlog": -2.7e-11, "v.xh.vprobe": -5e-9,
                                  "v.xh.vreturn": 2.7e-11, "vdd": 0.0}
 
@@ -140,20 +140,20 @@ def test_operating_point_rejects_a_wrong_ptat_voltage(tmp_path, voltage):
         bench.operating_point(rewrite(tmp_path, "xdut.xptat.src", voltage), 1.8, 27.0)
 
 
-@pytest.mark.parametrize("name, voltage", [("xdut.xptat.xr.r3", "3.12e+02"), ("xdut.xcore.s1", "-0.5"),
+@pytest.mark.parametrize("name, voltage", [("xdut.xptat.xr.r3", "3.12e+02"), ("xdut.s1", "-0.5"),
                                            ("xdut.vbp", "2.2")])
 def test_operating_point_rejects_a_node_outside_the_rails(tmp_path, name, voltage):
     with pytest.raises(OperatingPointError, match=name.replace(".", r"\.")):
         bench.operating_point(rewrite(tmp_path, name, voltage), 1.8, 27.0)
 
 
-@pytest.mark.parametrize("name, voltage", [("xdut.xcore.s1", "1.7"), ("xdut.xcore.s2", "0.005")])
+@pytest.mark.parametrize("name, voltage", [("xdut.s1", "1.7"), ("xdut.s2", "0.005")])
 def test_operating_point_rejects_a_latched_integrator(tmp_path, name, voltage):
     with pytest.raises(OperatingPointError, match=name.replace(".", r"\.")):
         bench.operating_point(rewrite(tmp_path, name, voltage), 1.8, 27.0)
 
 
-@pytest.mark.parametrize("name", ["xdut.xptat.src", "v.xh.vprobe#branch", "xdut.xcore.s2"])
+@pytest.mark.parametrize("name", ["xdut.xptat.src", "v.xh.vprobe#branch", "xdut.s2"])
 def test_operating_point_rejects_a_missing_entry(tmp_path, name):
     with pytest.raises(KeyError, match=name.removesuffix("#branch").replace(".", r"\.")):
         bench.operating_point(rewrite(tmp_path, name), 1.8, 27.0)
@@ -179,8 +179,8 @@ def test_operating_point_rejects_a_missing_file(tmp_path):
 # FOLLOWERS
 
 def test_check_followers():
-    bench.check_followers({"xdut.xcore.s1": 0.08, "xdut.xcore.s2": 0.081, "xdut.vbp": 0.34})
-    bench.check_followers({"xdut.xcore.s1": 0.02, "xdut.xcore.s2": 0.25})
+    bench.check_followers({"xdut.s1": 0.08, "xdut.s2": 0.081, "xdut.vbp": 0.34})
+    bench.check_followers({"xdut.s1": 0.02, "xdut.s2": 0.25})
 
 
 @pytest.mark.parametrize("node", bench.SOURCE_NODES)
@@ -232,10 +232,10 @@ def test_transient_end_rejects_a_node_outside_the_rails(name, voltage):
 @pytest.mark.parametrize("voltage", [0.005, 0.37])
 def test_transient_end_rejects_a_latched_integrator(voltage):
     with pytest.raises(OperatingPointError, match="s2"):
-        bench.transient_end(transient(**{"v(xdut.xcore.s2)": voltage}), 1.8, 27.0)
+        bench.transient_end(transient(**{"v(xdut.s2)": voltage}), 1.8, 27.0)
 
 
-@pytest.mark.parametrize("name", ["v(xdut.vlp)", "i(v.xh.vprobe)", "v(xdut.xptat.src)", "v(xdut.xcore.s1)"])
+@pytest.mark.parametrize("name", ["v(xdut.vlp)", "i(v.xh.vprobe)", "v(xdut.xptat.src)", "v(xdut.s1)"])
 def test_transient_end_rejects_a_missing_vector(name):
     table = transient()
     del table[name]

@@ -47,10 +47,10 @@ bench.emit("exponent_lp", log_slope("edi3", "v.xh.vlp"))
 # NODE VOLTAGES
 # the source nodes are the follower sinks' drains, which saturate above about 4 U_T
 voltages = point["voltages"]
-for name, node in (("vs1_mv", "xdut.xcore.s1"), ("vs2_mv", "xdut.xcore.s2"),
+for name, node in (("vs1_mv", "xdut.s1"), ("vs2_mv", "xdut.s2"),
                    ("vbp_mv", "xdut.vbp"), ("vlp_mv", "xdut.vlp")):
     bench.emit(name, 1e3 * voltages[node])
-bench.emit("sink_vds_ut", min(voltages["xdut.xcore.s1"], voltages["xdut.xcore.s2"]) / u_t)
+bench.emit("sink_vds_ut", min(voltages["xdut.s1"], voltages["xdut.s2"]) / u_t)
 
 
 # INVERSION COEFFICIENTS

@@ -20,8 +20,8 @@ ein cin 0 xdut.vin 0 1
 ebp cbp 0 xdut.vbp 0 1
 elp clp 0 xdut.vlp 0 1
 eref cref 0 xdut.vref 0 1
-es1 cs1 0 xdut.xcore.s1 0 1
-es2 cs2 0 xdut.xcore.s2 0 1
+es1 cs1 0 xdut.s1 0 1
+es2 cs2 0 xdut.s2 0 1
 
 * log device and reference diode
 edlog dlog 0 xdut.xlog.drain 0 1

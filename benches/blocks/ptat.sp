@@ -25,7 +25,7 @@ btemp tk 0 v=temper
 * A copy of the PTAT resistor at the corner's temp_c and one held at 25 C, each with 0.1 V across it.
 * The expected ratio takes the simulator's temperature, so a temp_c that disagrees with it fails too.
 vrt rt 0 0.1
-xrt rt 0 0 ptat_resistor
+xrt rt 0 0 ptat_resistor tcorner={temp_c}
 vr25 r25 0 0.1
 xr25 r25 0 0 ptat_resistor tcorner=25
 brs rs 0 v={sw_sky130_fd_pr__res_xhigh_po_rs}
@@ -40,6 +40,7 @@ xrepb repm rep 0 0 sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20
 save v(tk) v(rs) i(vrt) i(vr25) v(VDD) i(vip) i(vdd) i(vipc) i(vrep) v(rep) v(ip)
 save v(xdut.gn) v(xdut.gp) v(xdut.src) v(xdut.kick)
 save @m.xdut.xkick.msky130_fd_pr__nfet_01v8[id] @m.xdut.xsense.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xm2b1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm2l.msky130_fd_pr__nfet_01v8_lvt[id]
 
 * START-UP FROM THE SUPPLY RAMP
 tran 1u 5m
@@ -55,6 +56,8 @@ let vkick = v(xdut.kick)[last]
 let vip = v(ip)[last]
 let ikick = @m.xdut.xkick.msky130_fd_pr__nfet_01v8[id][last]
 let isense = @m.xdut.xsense.msky130_fd_pr__nfet_01v8[id][last]
+let iunit = @m.xdut.xm2b1.msky130_fd_pr__nfet_01v8[id][last]
+let ipath = @m.xdut.xm2l.msky130_fd_pr__nfet_01v8_lvt[id][last]
 let before = time le 2.9m
 let ipc_low = -i(vipc)[mean(before)*length(before) - 1]
 let ipc_high = -i(vipc)[last]
@@ -84,6 +87,7 @@ let vip_mv = vip*1e3
 let compliance_pct = 100*(ipc_high/ipc_low - 1)
 let leak_pct = 100*abs(ikick)/ip_end
 let standing_pct = 100*abs(isense)/ip_end
+let path_pct = 100*ipath/ip_end
 
 * FIGURES
 echo "ip_na = $&ip_na"
@@ -98,6 +102,7 @@ echo "vip_mv = $&vip_mv"
 echo "compliance_pct = $&compliance_pct"
 echo "leak_pct = $&leak_pct"
 echo "standing_pct = $&standing_pct"
+echo "path_pct = $&path_pct"
 
 * R(temp_c)/R(25 C) against the kit's own coefficient at the simulator's temperature
 let dt = v(tk)[0] - 25
@@ -108,7 +113,13 @@ let r_coefficient_error_pct = 100*abs(r_ratio/r_ratio_kit - 1)
 echo "r_ratio = $&r_ratio"
 echo "r_ratio_kit = $&r_ratio_kit"
 echo "r_coefficient_error_pct = $&r_coefficient_error_pct"
+
+* I_P*R(25 C)/U_T, flat over temperature when the coefficient path cancels the resistor's coefficient
+let r25 = 0.1/abs(i(vr25)[last])
+let ip_r25_ut = ip_end*r25/ut
+echo "ip_r25_ut = $&ip_r25_ut"
 set ip_value = $&ip_end
+set unit_value = $&iunit
 set ut_value = $&ut
 
 * SPECIFIC CURRENT
@@ -121,7 +132,7 @@ let gmax = vecmax(gnorm*weak)
 let strong = (gnorm/gmax ge 0.5) and (v(rep) ge 0.1)
 let ispec = vecmax(irep*strong)/2
 let ic_m1 = $ip_value/ispec
-let ic_m2 = $ip_value/(8*ispec)
+let ic_m2 = $unit_value/ispec
 echo "ic_m1 = $&ic_m1"
 echo "ic_m2 = $&ic_m2"
 .endc

@@ -10,7 +10,7 @@ PTAT_RESISTOR_NODE = "xdut.xptat.src"   # top of the PTAT resistor, I_P flows in
 PROBE_SOURCE = "v.xh.vprobe"            # the fixture's copy of the PTAT resistor
 PROBE_VOLTS = 0.05
 RETURN_SOURCE = "v.xh.vreturn"          # the signal source's DC return
-SOURCE_NODES = ("xdut.xcore.s1", "xdut.xcore.s2")
+SOURCE_NODES = ("xdut.s1", "xdut.s2")
 SOURCE_RANGE = (0.02, 0.25)             # volts; outside it a follower has lost its reference
 
 
@@ -112,7 +112,7 @@ def transient_end(table, vdd, temp_c):
 CHANNEL_DECK = """{title}
 .include {header}
 .include {netlist}
-.include benches/channel.spice
+.include {channel}
 
 Vdd VDD 0 {{vdd}}
 Ven ENABLE 0 0
@@ -129,15 +129,16 @@ print all > op_{name}.txt
 """
 
 
-def simulate_channel(folder, name, title, netlist, analyses, vdd, temp_c):
+def simulate_channel(folder, name, title, netlist, analyses, vdd, temp_c, channel="benches/channel.spice"):
     """Write and run a deck of the channel in `folder`, check its operating point and return it.
 
-    The header is the sign-off tool's ($SIGNOFF_HEADER). Raises RuntimeError when ngspice fails.
+    The header is the sign-off tool's ($SIGNOFF_HEADER). `channel` is the fixture that instantiates the
+    channel. Raises RuntimeError when ngspice fails.
     """
     header = os.environ.get("SIGNOFF_HEADER")
     if not header:
         raise RuntimeError("SIGNOFF_HEADER is not set")
-    deck = CHANNEL_DECK.format(title=title, header=header, netlist=netlist, name=name)
+    deck = CHANNEL_DECK.format(title=title, header=header, netlist=netlist, channel=channel, name=name)
     (folder / f"{name}.sp").write_text(deck + analyses + ".endc\n.end\n")
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
