@@ -1,9 +1,10 @@
 import math
 import os
 import sys
+from pathlib import Path
 
 from spilda import ac, bench
-from spilda.noise import dynamic_range_db, integrated_rms, output_noise
+from spilda.noise import dynamic_range_db, integrated_rms, output_noise, with_thermal_noise
 from spilda.search import bisect
 from spilda.spectrum import harmonics
 from spilda.waves import read_table
@@ -28,15 +29,24 @@ wrdata {part}.txt i(v.xh.vbp)
 """
 
 
-def simulate(part, analyses):
-    return bench.simulate_channel(folder, part, f"Spilda dynamic range, {part}", netlist, analyses, vdd, temp)
+def simulate(part, analyses, cells=None):
+    return bench.simulate_channel(folder, part, f"Spilda dynamic range, {part}", cells or netlist, analyses,
+                                  vdd, temp)
 
 
 folder = bench.run_folder()
 vdd, temp = bench.corner()
 netlist = os.environ["SIGNOFF_NETLIST"]
 
-current = simulate("noise", NOISE)["i_o"]
+# The PTAT resistor's body makes no noise in .noise, so its thermal noise is added beside it, at the value
+# that the operating point gives.
+point = simulate("op", "")
+_, resistance = bench.ptat_current(point["voltages"][bench.PTAT_RESISTOR_NODE],
+                                   point["currents"][bench.PROBE_SOURCE])
+noisy = folder / "cells_noise.spice"
+noisy.write_text(with_thermal_noise(Path(netlist).read_text(), "ptat", "src", "VSS", resistance))
+bench.emit("ptat_resistance_mohm", resistance * 1e-6)
+current = simulate("noise", NOISE, noisy)["i_o"]
 response = read_table(folder / "ac.txt")
 freq, bp = response["frequency"].real, -response["i(v.xh.vbp)"]
 tone = ac.bandpass(freq, bp)["f0_hz"]

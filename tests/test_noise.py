@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from spilda.noise import dynamic_range_db, integrated_rms, output_noise
+from spilda.noise import dynamic_range_db, integrated_rms, output_noise, with_thermal_noise
 
 FREQ = np.logspace(1, 5, 41)
 
@@ -69,3 +69,46 @@ def test_output_noise_rejects_garbled_input():
         output_noise(freq, -1e-12, [1.0, 2.0, 3.0])
     with pytest.raises(ValueError):
         output_noise(freq, float("nan"), [1.0, 2.0, 3.0])
+
+
+# THERMAL NOISE OF A SILENT RESISTOR
+
+NETLIST = """.subckt ptat VDD VSS IP
+XR src VSS VSS ptat_resistor
+M1 IP src VSS VSS nfet
+.ends ptat
+.subckt other A B
+R1 A B 1k
+.ends
+"""
+
+
+def test_thermal_noise_goes_inside_its_subcircuit():
+    text = with_thermal_noise(NETLIST, "ptat", "src", "VSS", 1.3e7)
+    ptat = text[:text.index(".ends ptat")]
+    assert "Rthermal thermal_sense VSS 1.300000e+07\n" in ptat
+    assert "Vthermal thermal_sense VSS 0\n" in ptat
+    assert "Fthermal src VSS Vthermal 1\n" in ptat
+    assert text.count("Rthermal") == 1
+    assert text.endswith(".subckt other A B\nR1 A B 1k\n.ends\n")
+
+
+def test_thermal_noise_keeps_the_order_of_its_nodes():
+    text = with_thermal_noise(NETLIST, "ptat", "VSS", "src", 2e6)
+    assert "Fthermal VSS src Vthermal 1\n" in text
+    assert "Rthermal thermal_sense src 2.000000e+06\n" in text
+
+
+@pytest.mark.parametrize("subckt, plus, minus, resistance, error", [
+    ("absent", "src", "VSS", 1e7, KeyError), ("ptat", "nowhere", "VSS", 1e7, KeyError),
+    ("ptat", "sr", "VSS", 1e7, KeyError), ("ptat", "src", "VSS", 0, ValueError),
+    ("ptat", "src", "VSS", -1e7, ValueError), ("ptat", "src", "VSS", "ten", ValueError),
+    ("ptat", "src x", "VSS", 1e7, ValueError)])
+def test_thermal_noise_rejects_a_wrong_request(subckt, plus, minus, resistance, error):
+    with pytest.raises(error):
+        with_thermal_noise(NETLIST, subckt, plus, minus, resistance)
+
+
+def test_thermal_noise_rejects_an_unclosed_subcircuit():
+    with pytest.raises(ValueError, match=".ends"):
+        with_thermal_noise(".subckt ptat VDD VSS IP\nXR src VSS VSS r\n", "ptat", "src", "VSS", 1e7)

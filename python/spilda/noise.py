@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 
@@ -59,3 +60,30 @@ def output_noise(freq, input_density, h):
     if np.any(input_density < 0):
         raise ValueError("input_density must not be negative")
     return input_density * np.abs(h)
+
+
+def with_thermal_noise(text, subckt, plus, minus, resistance):
+    """The netlist with the thermal noise of a silent resistor added inside `subckt`.
+
+    A linear resistor of the same value, shorted by a 0 V source, carries the noise current 4kT/R and
+    no DC; a unity current-controlled current source drives that current between `plus` and `minus`.
+    The kit's res_xhigh_po body is a behavioural element, which .noise treats as noiseless.
+    """
+    resistance = number(resistance, "resistance", positive=True)
+    for name, value in (("subckt", subckt), ("plus", plus), ("minus", minus)):
+        if not isinstance(value, str) or not re.fullmatch(r"[A-Za-z_][\w.]*", value):
+            raise ValueError(f"{name} must be a single word, not {value!r}")
+    start = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s", text, re.I | re.M)
+    if not start:
+        raise KeyError(f"the netlist has no subcircuit {subckt}")
+    end = re.compile(r"^\.ends\b.*$", re.I | re.M).search(text, start.end())
+    if not end:
+        raise ValueError(f"the subcircuit {subckt} has no .ends")
+    body = text[start.end():end.start()]
+    for node in (plus, minus):
+        if not re.search(rf"(?<![\w.]){re.escape(node)}(?![\w.])", body):
+            raise KeyError(f"the subcircuit {subckt} has no node {node}")
+    lines = (f"Rthermal thermal_sense {minus} {resistance:.6e}\n"
+             f"Vthermal thermal_sense {minus} 0\n"
+             f"Fthermal {plus} {minus} Vthermal 1\n")
+    return text[:end.start()] + lines + text[end.start():]
