@@ -15,7 +15,7 @@ XLHP LHP SUPPLY next_stage
 
 * a copy of the PTAT resistor gives its value at this corner, and so I_O = V(ptat resistor)/R
 Vprobe PROBE 0 0.05
-XRPROBE PROBE 0 0 ptat_resistor
+XRPROBE PROBE 0 0 ptat_resistor tcorner={temp_c}
 .ends harness
 
 .subckt source_impedance IN RETURN

@@ -1,4 +1,4 @@
-Spilda PTAT start-up after a supply ramp
+Spilda start-up of the PTAT and the filter states after a supply ramp
 .include benches/channel.spice
 
 Vdd VDD 0 pwl(0 0 100u {vdd})
@@ -11,6 +11,6 @@ Vsignal SIGNAL IIN 0
 tran 2u 20m 0 10u
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(iin) v(xdut.vin) v(xdut.vbp) v(xdut.vlp) v(xdut.vref) v(xdut.vcn) v(xdut.vcp) v(xdut.ib1) v(xdut.ib2) v(xdut.xptat.src) v(xdut.s1) v(xdut.s2) i(v.xh.vprobe)
+wrdata startup.txt v(vdd) v(iin) v(xdut.vin) v(xdut.vbp) v(xdut.vlp) v(xdut.vref) v(xdut.vcn) v(xdut.vcp) v(xdut.ib1) v(xdut.ib2) v(xdut.xptat.src) v(xdut.s1) v(xdut.s2) i(v.xh.vprobe) i(v.xh.vbp) i(v.xh.vlp) i(v.xh.vhp)
 .endc
 .end

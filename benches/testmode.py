@@ -6,12 +6,12 @@ from spilda.waves import read_figures, read_table
 
 # NOMINAL DESIGN VALUES
 # The prediction reads only the test current and the temperature. C is the state node's capacitance,
-# MIM and native gates with C1 and C2 averaged, from the core block bench at tt. n is the loop's
-# effective slope factor at tt, (ITEST/100)/(2 pi f0 C U_T) from this bench, against 1.46 for a lone
-# E-cell device.
+# MIM, native gates and wiring with C1 and C2 averaged, from the core block bench at tt on the extracted
+# core. n is the loop's effective slope factor at tt, (ITEST/100)/(2 pi f0 C U_T) from this bench on the
+# extracted core, against 1.46 for a lone E-cell device.
 RATIO = 100
-CAPACITANCE = 22.2e-12
-SLOPE = 1.405
+CAPACITANCE = 22.9e-12
+SLOPE = 1.41
 
 folder = bench.run_folder()
 vdd, temp = bench.corner()
