@@ -10,15 +10,15 @@ from spilda.waves import read_table
 # Each loop is cut at the listed pins (0 is a device's first pin) inside the subcircuit at that path. The
 # followers are cut at the core's sink-gate ports (pins 12 and 13 of XCORE in the channel's top level),
 # which stay schematic when the core is extracted and its devices are renumbered.
-# The input loop is cut at the follower's gate. Cut at VIN or IIN, the opened loop showed a phase lead
-# of 180 deg near 120 Hz, poles of the opened circuit in the right half plane that the closed loop
-# lacks, and the unwrapped phase then gave a margin of -58 deg. The likely cause is the negative input
-# resistance of a follower with a capacitive load, left on the high-impedance integrator node.
+# The input loop is cut at the gate of its integrator's input device. Cut at the follower's gate, the opened
+# circuit still held a positive loop (IIN, the integrator, DRIVE and back through XCFWD), whose poles went
+# into the right half plane at tt: a phase lead of 180 deg near 124 Hz, read as a margin of -57 deg. Cut
+# at VIN or IIN it showed the same. At XMIN's gate every loop left in the opened circuit is negative.
 TOP = Path("cells/spilda.spice")
 LOOPS = {
     "follower_bp": ("spilda", "xdut", "IB1", [("XCORE", 12)]),
     "follower_lp": ("spilda", "xdut", "IB2", [("XCORE", 13)]),
-    "input": ("log_in", "xdut.xlog", "DRIVE", [("XMFOL", 1)]),
+    "input": ("log_in", "xdut.xlog", "IIN", [("XMIN", 1)]),
 }
 
 ANALYSES = """alter iin ac = 0

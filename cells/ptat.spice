@@ -8,9 +8,10 @@
 .param rdt = {tcorner - 25}
 .param rscale = {1 + rtc1*rdt + 2.7e-6*rdt*rdt}
 * leff = l - 0.0592 in the kit's model, so the body scales exactly
-.param rsegment = {0.0592 + (155.7 - 0.0592)*rscale}
+.param rsegment = {0.0592 + (153.5 - 0.0592)*rscale}
 
-* ten equal 155.7 um segments of a serpentine at 25 C; I_P scales as 1/length, 1557 um gives 4.8 nA at tt
+* ten equal 153.5 um segments of a serpentine at 25 C; I_P scales as 1/length, and 1535 um gives 5.06 nA
+* at tt, which centres f0 between the slow and fast corners
 * short segments keep the kit model away from its false operating point at hundreds of volts
 XR1 TOP R1 SUB sky130_fd_pr__res_xhigh_po w=0.35 l={rsegment}
 XR2 R1 R2 SUB sky130_fd_pr__res_xhigh_po w=0.35 l={rsegment}
@@ -30,45 +31,57 @@ Cw1 R5 SUB 20f
 .subckt ptat VDD VSS IP
 
 * PAIR
-* M1 is one unit and M2 two, all in weak inversion with the bodies on VSS. A unit is two W=10 L=5
-* devices in series, because the upper one halves the drain-voltage error of the kit's low weak-inversion
-* Early voltage at the same gate area.
-xm1t gn gn m1 VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm1b m1 gn VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* M1 is five W=2 L=10 devices in parallel (W/L 1, 100 um2) and M2 two units, all in weak inversion with
+* the bodies on VSS. A unit is two W=10 L=5 devices in series, because the upper one halves the
+* drain-voltage error of the kit's low weak-inversion Early voltage at the same gate area. M1 is a diode
+* and needs no stack. It is narrow on purpose: the kit moves narrow thresholds further at ss and ff, and
+* that makes up for what the coefficient path below loses at ss and gains at ff.
+xm1a gn gn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1b gn gn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1c gn gn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1d gn gn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1e gn gn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2t1 gp gn m2 VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2t2 gp gn m2 VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2b1 m2 gn src VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2b2 m2 gn src VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * COEFFICIENT PATH
-* Four unit tops over one low-threshold device, in parallel with the two units of M2. The low-threshold
+* Five unit tops over one low-threshold device, in parallel with the two units of M2. The low-threshold
 * device weakens against the regular ones as the temperature rises (as exp(dVth/(n U_T)), dVth near 95 mV),
-* so the path's share of M2 falls and V(src) rises by about 890 ppm/K instead of U_T's 3350 ppm/K. That
+* so the path's share of M2 falls and V(src) rises by about 800 ppm/K instead of U_T's 3350 ppm/K. That
 * cancels the resistor's own coefficient. The tops limit the path while the low-threshold device is strong,
 * which keeps V(src) close to linear in temperature.
 xm2c1 gp gn mc VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2c2 gp gn mc VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2c3 gp gn mc VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2c4 gp gn mc VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2l mc gn src VSS sky130_fd_pr__nfet_01v8_lvt w=8.5 l=20 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ W sets the coefficient, 170 um2 for matching
+xm2c5 gp gn mc VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2l mc gn src VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ W sets the coefficient, 140 um2 for matching
 
 * RESISTOR
-* About 1.0 U_T ln 8 at 27 C, 1.08 at 0 C and 0.91 at 70 C, so I_P follows U_T over the resistor at 25 C.
+* About 1.06 U_T ln 8 at 27 C, 1.13 at 0 C and 0.95 at 70 C, so I_P follows U_T over the resistor at 25 C.
 XR src VSS VSS ptat_resistor
 
 * PFET MIRROR
-* Each side is five W=2 L=20 devices in series (L=100, 200 um2), because the kit's models end at L=20.
-* The low W/L keeps the mirror in moderate inversion for matching.
+* Each side is eight W=2 L=20 devices in series (L=160, 320 um2), because the kit's models end at L=20.
+* The low W/L keeps the mirror in moderate inversion for matching, and the mirror sets most of sigma(I_P).
 xm4a gp gp m41 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm4b m41 gp m42 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm4c m42 gp m43 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm4d m43 gp m44 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4e m44 gp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4e m44 gp m45 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4f m45 gp m46 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4g m46 gp m47 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4h m47 gp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm3a gn gp m31 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm3b m31 gp m32 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm3c m32 gp m33 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm3d m33 gp m34 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3e m34 gp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3e m34 gp m35 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3f m35 gp m36 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3g m36 gp m37 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3h m37 gp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUT
 * Long devices in place of a cascode, because a cascode bias would cost another branch of current.
@@ -77,13 +90,16 @@ xm5a IP gp m51 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4
 xm5b m51 gp m52 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm5c m52 gp m53 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm5d m53 gp m54 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm5e m54 gp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5e m54 gp m55 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5f m55 gp m56 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5g m56 gp m57 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5h m57 gp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * START-UP
 * xlift lifts kick with the supply ramp, so xkick pulls the pfet gates down until the loop carries
 * current and xsense discharges kick. Afterwards kick rests at VSS and only leakage flows.
 xlift VDD kick sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xkick gp kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkick gp kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L of the former W=0.42 L=4, off the W=0.42 bin
 xsense kick gn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOADS
