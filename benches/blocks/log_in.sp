@@ -9,7 +9,7 @@ Vddc vddc vdd 0
 * CASCODE GATE LINE
 Bref vdd vcn I=4.8n*(temper+273.15)/300.15
 XTC vcn vcn vref 0 sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTU vref vref 0 0 sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XTU vref vref 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
 
 * BIAS CURRENTS
 Bbias vdd bias I=4.8n*(temper+273.15)/300.15
@@ -34,14 +34,14 @@ XME edrn vin esrc esrc sky130_fd_pr__nfet_01v8 W=256 L=2 ad=74.24 as=74.24 pd=51
 * HP expander with its cascode, read in place of the next stage's mirror
 Vexp xout 0 0.9
 XTCX xout vcn xdrn 0 sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMX xdrn vin 0 0 sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMX xdrn vin 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
 Cwvin vin 0 20f
 
 * REPLICA FOR THE SPECIFIC CURRENT
 Espd spd 0 vref 0 1
 Vspd spd spd2 0
 Vspg spg 0 0.3
-XMSP spd2 spg 0 0 sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMSP spd2 spg 0 0 sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
 
 .nodeset v(iin)=0.72 v(vin)=0.31 v(xdut.drain)=0.31 v(xdut.drive)=0.82 v(xdut.tail)=0.39 v(xdut.load)=1.3
 

@@ -14,3 +14,10 @@ Under mismatch the HP output at f0/10 spread from -47 dB to -16 dB over 30 sampl
 - Fix: every grounded translinear unit (log device, reference diode, expanders, the cascode line's diode) is four W = 8, L = 4 devices, 128 um2 at the same W/L. The longer device's slope factor is about 1 % lower at equal density, which offsets part of the density difference above.
 - Result at tt (core block bench): the input exponent went from 1.011 to 1.000 and the LP one from 1.019 to 1.008, the LP DC gain from 0.964 to 0.971, and the HP null from -30.3 dB to -32.4 dB (ac bench). f0 moved from 1027 Hz to 1001 Hz and THD at m = 0.5 from 0.19 % to 0.23 %. The source nodes fell from 80 mV to 68 mV.
 - The worst of 30 mismatch samples still reads -18.5 dB at f0/10. Larger E+ mirrors in the core (W = 16, L = 8) and a larger HP mirror (W = 32, L = 16) were each tried and left that sample at -18.7 dB and -18.3 dB, so neither was kept. The HP null under mismatch is not a row of the specification and is recorded here as a weakness.
+
+# HP null under mismatch, with the drawn core
+
+With three quarters of C in native gates, the new PTAT and the core extracted, the HP output at f0/10 over
+the 30 mismatch samples of the sign-off run at tt reads -20.5 dB at worst, -30.0 dB on average with a
+spread (one sigma) of 7.0 dB, and -46.8 dB at best, against -32.3 dB nominal (ac bench, tt, extracted
+core). No row holds it; it is a figure of the datasheet.
