@@ -3,7 +3,10 @@ Design review
 
 The Spilda architecture was reviewed before any circuit was drawn, by reading and hand calculation. Each finding below
 has its failing case, its severity, the fix taken into the architecture (or the reason for none), and the bench
-or run that covers it. Findings S1 and S2 come from a second reading of the architecture and the specification.
+or run that covers it. Findings S1 and S2 come from a second reading of the architecture and the specification, S3 to S8 from
+running the first cut, R12 to R16 from a review of the plan for the corners, the layout and the model, and
+S9 to S14 from a review of the proposed changes for f0 over the corners, made by a reader with no part in
+them.
 No limit of the specification was eased for any of them.
 
 Severity: *blocks* means a binding row fails without the fix, *degrades* means a row loses margin or a
@@ -107,10 +110,11 @@ figure is wrong, *hides* means a failure could pass unseen.
        is flatter over temperature than silicon, and a recentred design could pass the f0 row at 0 C
        and 70 C while silicon misses it.
      - hides
-     - Still open. The coefficient has to be applied to the PTAT resistor in every bench and block
-       simulation and in the model comparison. The kit's model cannot be edited and the corners carry
-       no temperature parameter, so the way to apply it is part of the corner work.
-     - listed in ``signoff/pending`` (``resistor_tempco``).
+     - Every corner carries its temperature as temp_c, and the PTAT resistor scales each segment's body
+       length by the kit's own tc1 and tc2 at temp_c and the kit's sheet resistance. The probe copy in
+       the bench fixture and the model take the same subcircuit.
+     - row ``resistor_coefficient`` (ptat block bench): R(temp_c)/R(25 C) within 1 % of the kit's
+       coefficient at the simulator's temperature, at every corner.
    * - S2
      - No bench looked at LP and HP, so an LP term of the wrong sign in the HP sum would pass every
        row; the HP output's DC part was not set, and an HP biased at I_O cuts off at m = 0.5.
@@ -120,3 +124,122 @@ figure is wrong, *hides* means a failure could pass unseen.
        decade into their stop bands. The HP DC part is 2 I_O (row ``hp_dc``, at least 1.5 I_O). The
        thd bench fails when any output's least current falls below 0.2 of its DC part (row ``clip``).
      - ac and thd benches at every corner.
+   * - S3
+     - With the resistor's coefficient applied, f0 is 725 Hz at slow and 1480 Hz at fast (ac bench,
+       schematic, first cut). The resistor alone spans 1.60 to 1 between slow and fast, where the row
+       allows 1.5 to 1 for everything together.
+     - blocks f0
+     - Analysis and three attempts in the note on f0 at the corners: a PTAT whose resistor voltage
+       cancels the coefficient, three quarters of C in native thick-oxide gates, and centring. Together
+       they give 817 Hz at slow, 973 Hz at tt and 1177 Hz at fast (ac bench, extracted core).
+     - row ``f0`` (ac bench at every corner); ``make crossings``, recorded in the design notes.
+   * - S4
+     - After a supply ramp the BP state sat at 0 V from about 1.5 ms to 7 ms while the LP state was high,
+       then IB1 swung to the rail; over 30 samples the states settled at 5.1 ms to 9.5 ms, released by
+       whatever disturbed them or by a leak of I_O/130.
+     - blocks function after power-up
+     - ``state_start`` ties both states to VREF, their DC value, until VREF's own current discharges a
+       node lifted by a MIM from VDD. The cause and the figures are in the note on channel start-up.
+     - rows ``startup_states`` (every one of 30 samples at tt) and ``startup_states_corners`` (startup
+       bench, at most 5 ms after the ramp); the bench prints the peak output current during start-up.
+   * - S5
+     - Trapezoidal integration made the HP output alternate by 0.88 nA rms from one step to the next at
+       fast; gear gave 0.0003 nA.
+     - degrades transient figures
+     - ``method=gear`` in the sign-off configurations' options, so every transient bench uses it.
+     - thd, dr, function, startup and idd benches.
+   * - S6
+     - The PTAT resistor's body is a behavioural element and makes no noise in .noise, so DR left out
+       about 0.04 pA/rtHz in I_O.
+     - degrades DR
+     - The dr bench adds a linear resistor of the same value, shorted by a 0 V source, and drives its
+       noise current across the body through a unity current mirror. At tt the BP output noise rose from
+       13.25 pA to 13.57 pA rms (dr bench, tt, schematic core).
+     - dr bench at every corner; ``spilda.noise.with_thermal_noise`` with its tests.
+   * - S7
+     - The E cells' p-wells (to deep n-well on VDD) and the deep n-wells (to substrate) had no junctions
+       in the schematic, so the follower loops and the source nodes missed that capacitance.
+     - degrades loop stability
+     - ``wells`` carries the kit's pw2dn and ps2dn junction capacitance for the drawn wells, beside the
+       core, because Magic extracts no device for them and the kit's diode models upset the operating
+       point. The part that Magic extracts as linear well capacitance is not added again.
+     - loop bench at every corner on the extracted core.
+   * - S8
+     - Under mismatch the HP output at f0/10 reaches -18.5 dB in 30 samples against -32 dB nominal.
+     - degrades HP
+     - No fix. It is a figure of the datasheet (worst and spread), not a gate; the cause is in the note
+       on the slope factor.
+     - none; recorded in the design notes.
+   * - R12
+     - Once the core is extracted its devices are renumbered, so the loop bench can no longer cut the
+       followers at XMS1 and XMS2 by name.
+     - blocks loop_stability
+     - Each follower sink's gate is a core port (G1, G2), joined to IB1 and IB2 in the channel's top
+       level, where the loop bench cuts it.
+     - loop bench on the extracted core at every corner.
+   * - R13
+     - The model's plain formula misses the transistors' f0 by 4.2 % at tt.
+     - blocks model_f0
+     - Not built yet: the model and its bench are pending.
+     - none yet.
+   * - R14
+     - ``--at temp=`` moves only the simulator's temperature, so temp_c and the resistor's coefficient
+       could stay at the corner's value.
+     - hides
+     - Every bench fails unless SIGNOFF_TEMP_C equals SIGNOFF_TEMP; the coefficient row takes its expected
+       value at the simulator's temperature; sweeps run one ``--at temp=T --at temp_c=T`` pair per run.
+     - ``spilda.bench.corner`` and its tests; row ``resistor_coefficient``.
+   * - R15
+     - The test-current prediction, at 1.078 and 0.924 of the measured f0 with C 93 % MIM, would miss
+       10 % with the passives crossed against the transistors.
+     - hides
+     - Three quarters of C is now native gate oxide, and the prediction error fell to 0.3 % at slow
+       and fast (testmode bench, schematic core). The crossings are recorded in the design notes.
+     - ``make crossings``; the note on the crossings.
+   * - R16
+     - A positive-TC resistor in series cannot bring f0 within 20 %: the kit's n-well and isolated
+       p-well resistors move about 27 % with the same res corner.
+     - degrades (a wasted attempt)
+     - Not tried; the arithmetic is the analysis in the note on f0 at the corners.
+     - the analysis in the design notes.
+   * - S9
+     - Thin-oxide pfet gate capacitors inverted from VDD, as first proposed, pull both states up with the
+       supply ramp into the latched state (filter dead for about 230 ms at tt).
+     - blocks start-up
+     - The gate capacitors are native thick-oxide nfets on VSS, and ``state_start`` presets the states.
+     - startup bench rows.
+   * - S10
+     - The pfet gate capacitance moves -7 % at 1.62 V and 0 C, so the C spread cancels only at the paired
+       corners and reaches 0.922 and 1.046 at the crossings.
+     - blocks f0 at the crossings
+     - The native nfet on VSS sees no supply and moves under 0.5 % at the paired corners and about 3 %
+       at the crossings (C-V of one unit at the state's voltage).
+     - ``make crossings``.
+   * - S11
+     - Supply coupling of the VDD-referred gate capacitors: 258 nA/V from VDD to the BP output at 1 kHz
+       against 3.2 nA/V for the first cut.
+     - degrades DR in use
+     - Every state capacitor is referred to VSS.
+     - none; the capacitors carry no supply terminal.
+   * - S12
+     - A CTAT part taken from a V_GS carries a FET-corner term (about +-15 mV of V_GS at ss and ff), which
+       the arithmetic for the coefficient cancellation left out, and the cancellation is fixed at one Rs.
+     - degrades f0 at the crossings
+     - The built PTAT takes its CTAT part from the gap between a low-threshold and a regular nfet, and
+       offsets its FET-corner term with narrow diode devices; I_P R(25 C)/U_T stays within 0.66 % over
+       tt, ss and ff at 0 C to 70 C. The gap between the two implants in silicon is not a kit corner:
+       +-10 mV would move f0 by about +-6 %, stated as an estimate in the attempt's record.
+     - ptat block bench; ``make crossings`` (f0 from 822 Hz to 1191 Hz).
+   * - S13
+     - The test constants C and n were fitted to the all-MIM core; with the new C the prediction read
+       11.9 % off at tt.
+     - blocks f0_prediction
+     - C (22.9 pF) and n (1.41) refitted on the extracted core at tt, where both figures are taken.
+     - testmode bench in both configurations.
+   * - S14
+     - The kit's FET models carry no gate tunnelling, so leakage through thin oxide from VDD onto the
+       states is invisible.
+     - hides
+     - The gate capacitors are thick-oxide devices at 0.27 V to 0.37 V to VSS, so no supply appears
+       across their oxide.
+     - none; by construction.
