@@ -333,17 +333,22 @@ def main(path):
 
     # NFET ROW: follower sinks, cascodes, reference diode
     y_nfet = -48.5
+
+    def four_fingers(device, outer_y, gate_y):
+        """Outer and middle columns to a track, the other two to the substrate strip, gates to gate_y."""
+        device.implant("nsdm")
+        for i in (0, 2, 4):
+            device.to_track(i, outer_y)
+        for i in (1, 3):
+            device.to_strip(i, y_nfet - 0.3)
+        for j in range(4):
+            device.gate(j, gate_y)
+
     source_track, gate_track, vcn_track = -32.5, -33.5, -34.5
     for well, source_net, gate_net in ((well_1, "S1", "G1"), (well_2, "S2", "G2")):
         middle = well["middle"]
         sink = Mos(middle - 2 * 2.29 - 0.145, y_nfet, 13, 2, 4)
-        sink.implant("nsdm")
-        for i in (0, 2, 4):
-            sink.to_track(i, source_track)
-        for i in (1, 3):
-            sink.to_strip(i, y_nfet - 0.3)
-        for j in range(4):
-            sink.gate(j, gate_track)
+        four_fingers(sink, source_track, gate_track)
         track(sink.columns[0], sink.columns[4], source_track)
         track(sink.fingers[0], sink.fingers[3], gate_track)
         label("met2", source_net, middle - 1.0, source_track)
@@ -366,13 +371,7 @@ def main(path):
     label("met2", "VCN", cascodes[0][0].fingers[0] + 1.0, vcn_track)
 
     diode = Mos(-2 * 4.29 - 0.145, y_nfet, 8, 4, 4)
-    diode.implant("nsdm")
-    for i in (0, 2, 4):
-        diode.to_track(i, gate_track)
-    for i in (1, 3):
-        diode.to_strip(i, y_nfet - 0.3)
-    for j in range(4):
-        diode.gate(j, gate_track)
+    four_fingers(diode, gate_track, gate_track)
     track(diode.columns[0], diode.columns[4], gate_track)
     x_vref = -3.2
     via2(x_vref, gate_track)
