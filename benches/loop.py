@@ -49,18 +49,20 @@ fixture = Path("benches/channel.spice").read_text()
 if f".include {TOP}" not in fixture:
     raise RuntimeError(f"benches/channel.spice does not include {TOP}")
 
+# uncut copies, of which each run replaces the one it cuts
+plain = {"cells": folder / "cells.spice", "top": folder / "spilda.spice"}
+for part, text in texts.items():
+    plain[part].write_text(text)
+
 margins = {}
 for loop, (subckt, path, net, pins) in LOOPS.items():
     part = "top" if subckt == "spilda" else "cells"
     runs = []
     for run in (1, 2):
         name = f"{loop}_{run}"
-        copies = {"cells": folder / "cells.spice", "top": folder / "spilda.spice"}
+        copies = dict(plain)
         copies[part] = folder / f"{part}_{name}.spice"
         copies[part].write_text(probed(texts[part], subckt, net, pins, run))
-        for other, text in texts.items():
-            if other != part:
-                copies[other].write_text(text)
         channel = folder / f"channel_{name}.spice"
         channel.write_text(fixture.replace(f".include {TOP}", f".include {copies['top']}")
                            .replace(".include benches/", f".include {Path.cwd() / 'benches'}/"))
