@@ -9,12 +9,12 @@ XTEST VDD VSS TEST_EN ITEST ITM test_mirror
 XSTART VDD VSS VREF VBP VLP state_start
 
 * WIRE LOADS
-* the state and bias lines run across the core, about 0.1 fF/um
+* routes between the blocks, about 0.1 fF/um; the wiring inside the core comes from its extraction
 Cw1 VIN VSS 20f
-Cw2 VBP VSS 30f
-Cw3 VLP VSS 30f
+Cw2 VBP VSS 10f
+Cw3 VLP VSS 10f
 Cw4 VREF VSS 20f
 Cw5 VCN VSS 30f
-Cw7 VCP VSS 30f
+Cw7 VCP VSS 20f
 Cw6 IIN VSS 10f
 .ends spilda
