@@ -33,23 +33,23 @@ Mismatch figures come from 30 seeded samples at tt. The model is not built yet.
 
 | row | limit | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| f0 | 800 to 1200 Hz | 973 | 817 | 1177 | ac | met |
+| f0 | 800 to 1200 Hz | 974 | 818 | 1178 | ac | met |
 | q | 1.6 to 2.4 | 2.08 | 2.08 | 2.08 | ac | met |
 | f0_mismatch | sigma/mean at most 0.05 | 0.021 |  |  | ac, 30 samples | met |
 | bp_gain (stretch) | -1.5 to 1.5 dB | 0.44 | 0.45 | 0.41 | ac | met |
 | thd | at most 1 % | 0.21 | 0.24 | 0.18 | thd | met |
 | dr (estimate) | at least 40 dB | 46.2 | 45.7 | 46.8 | dr | met |
 | dr_stretch | at least 46 dB | 46.2 | 45.7 | 46.8 | dr | missed at slow (stretch) |
-| f0_prediction | at most 10 % | 0.00 | 0.45 | 0.23 | testmode | met |
-| f0_prediction (core configuration) | at most 10 % | 0.00 | 0.45 | 0.23 | testmode | met |
+| f0_prediction | at most 10 % | 0.09 | 0.54 | 0.14 | testmode | met |
+| f0_prediction (core configuration) | at most 10 % | 0.09 | 0.54 | 0.14 | testmode | met |
 | idd | at most 300 nA | 203 |  |  | idd | met |
-| startup | at most 5 ms | 0.30 | 0.32 | 0.26 | startup | met |
+| startup | at most 5 ms | 0.29 | 0.32 | 0.27 | startup | met |
 | loop_stability | at least 45 deg | 67.3 | 69.4 | 64.9 | loop | met |
-| function_tt | -2 to 2 dB | 0.37 |  |  | function | met |
-| function | -6 to 3 dB | 0.37 | -1.90 | -1.24 | function | met |
+| function_tt | -2 to 2 dB | 0.38 |  |  | function | met |
+| function | -6 to 3 dB | 0.38 | -1.88 | -1.25 | function | met |
 | model_f0 | at most 3 % |  |  |  | model | not built, pending |
 | startup_states | at most 5 ms, every sample | 2.45 (worst of 30) |  |  | startup, 30 samples | met |
-| startup_states_corners | at most 5 ms | 1.19 | 2.77 | 0.92 | startup | met |
+| startup_states_corners | at most 5 ms | 1.19 | 2.77 | 0.91 | startup | met |
 | resistor_coefficient | at most 1 % | 0.0001 | 0.0012 | 0.0021 | ptat_block | met |
 | lp_low | -1.5 to 1.5 dB | -0.18 | -0.17 | -0.22 | ac | met |
 | hp_high | -1.5 to 1.5 dB | 1.10 | 0.96 | 1.27 | ac | met |

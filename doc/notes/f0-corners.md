@@ -102,3 +102,6 @@ the resistor went from 1618 um to 1535 um, and I_P at tt from 4.80 nA to 5.06 nA
 - Result (ac bench, extracted core): 973 Hz at tt, 817 Hz at slow and 1177 Hz at fast, 2.2 % and 1.9 %
   inside the limit. The f0 row is met at every corner, and this design is kept.
 - The margins are small. The threshold-gap risk of attempt 1 and the crossings are larger than they.
+- After the channel's estimated wire loads were cut to the routes between blocks, the sign-off run reads
+  974 Hz, 818 Hz and 1178 Hz (ac bench, extracted core). The crossings were run just before that change,
+  which moved f0 by 0.1 %.
