@@ -1,9 +1,9 @@
 import os
-import re
 from pathlib import Path
 
 from spilda import bench
 from spilda.loop import break_net, phase_margin, tian
+from spilda.netlist import add_to_subcircuit
 from spilda.waves import read_table
 
 # LOOPS
@@ -34,12 +34,7 @@ def probed(text, subckt, net, pins, run):
     text = break_net(text, net, pins, f"{net}_tian")
     probes = (f"Vtian {net} {net}_tian dc 0 ac {1 if run == 1 else 0}\n"
               f"Itian 0 {net} dc 0 ac {0 if run == 1 else 1}\n")
-    ends = re.compile(rf"^\.ends(\s+{subckt})?\s*$", re.I | re.M)
-    start = re.search(rf"^\.subckt\s+{subckt}\s", text, re.I | re.M)
-    if not start:
-        raise KeyError(f"the netlist has no subcircuit {subckt}")
-    end = ends.search(text, start.end())
-    return text[:end.start()] + probes + text[end.start():]
+    return add_to_subcircuit(text, subckt, probes)
 
 
 folder = bench.run_folder()

@@ -4,6 +4,7 @@ import re
 import numpy as np
 
 from spilda._validate import frequency_grid, number, vector
+from spilda.netlist import add_to_subcircuit, subcircuit_body
 
 
 def integrated_rms(freq, density, f_low, f_high):
@@ -70,20 +71,14 @@ def with_thermal_noise(text, subckt, plus, minus, resistance):
     The kit's res_xhigh_po body is a behavioural element, which .noise treats as noiseless.
     """
     resistance = number(resistance, "resistance", positive=True)
-    for name, value in (("subckt", subckt), ("plus", plus), ("minus", minus)):
+    for name, value in (("plus", plus), ("minus", minus)):
         if not isinstance(value, str) or not re.fullmatch(r"[A-Za-z_][\w.]*", value):
             raise ValueError(f"{name} must be a single word, not {value!r}")
-    start = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s", text, re.I | re.M)
-    if not start:
-        raise KeyError(f"the netlist has no subcircuit {subckt}")
-    end = re.compile(r"^\.ends\b.*$", re.I | re.M).search(text, start.end())
-    if not end:
-        raise ValueError(f"the subcircuit {subckt} has no .ends")
-    body = text[start.end():end.start()]
+    start, end = subcircuit_body(text, subckt)
     for node in (plus, minus):
-        if not re.search(rf"(?<![\w.]){re.escape(node)}(?![\w.])", body):
+        if not re.search(rf"(?<![\w.]){re.escape(node)}(?![\w.])", text[start:end]):
             raise KeyError(f"the subcircuit {subckt} has no node {node}")
     lines = (f"Rthermal thermal_sense {minus} {resistance:.6e}\n"
              f"Vthermal thermal_sense {minus} 0\n"
              f"Fthermal {plus} {minus} Vthermal 1\n")
-    return text[:end.start()] + lines + text[end.start():]
+    return add_to_subcircuit(text, subckt, lines)
