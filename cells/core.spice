@@ -1,7 +1,8 @@
 .subckt core VDD VSS VIN VBP VLP VREF IB1 IB2 VCN VCP S1 S2 G1 G2
 
 * NODE 1 (BP STATE)
-* C1 is three 31 um squares of MIM (5.8 pF) and 4860 um2 of native gate (14.6 pF), about 22 pF with the other gates
+* C1 is three 31 um squares of MIM (5.8 pF) and 4860 um2 of native gate (14.6 pF), about 22 pF with
+* the other gates
 XC1a VBP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XC1b VBP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XC1c VBP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
@@ -36,10 +37,7 @@ XMI3 VBP VLP S1 S1 sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.6 as=18.6 pd=129 ps=12
 XC2a VLP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XC2b VLP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XC2c VLP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-* Gate oxide, whose thickness the kit's corners do not move, carries three quarters of C. The native
-* thick-oxide nfets are inverted at the state's 0.27 V to 0.37 V with source, drain and body on VSS, and
-* move under 0.5 % over the corners (3 fF/um2). Thin-oxide pfets inverted from VDD coupled the supply
-* into the states and lost 7 % at 1.62 V; on VSS in accumulation they lost 10 % to 30 % at ff and 70 C.
+* native gate, as for C1
 XG2 VSS VLP VSS VSS sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=100.58 ps=100.58 m=54
 
 XMR2 IB2 VLP S2 S2 sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.6 as=18.6 pd=129 ps=129 m=4 $ four E units, so the E cells carry I_O X_k/X_j
