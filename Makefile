@@ -33,7 +33,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # only SIGNOFF PASS is signed off; OPEN exits 0 with the open items listed
-signoff: layout
+signoff: layout model
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(CONFIG)
@@ -42,7 +42,12 @@ signoff: layout
 clean:
 	rm -rf build
 
-.PHONY: layout picture
+.PHONY: layout picture model
+
+# the Verilog-A model, which signoff/spilda.toml loads
+model:
+	mkdir -p build/model
+	openvaf model/spilda.va -o build/model/spilda.osdi
 
 # the drawn core, which signoff/core.toml reads
 layout:
@@ -51,3 +56,30 @@ layout:
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/gds/core.gds doc/core_layout.png
+
+.PHONY: plots
+
+PLOT_TEMPERATURES := 0 10 20 27 40 50 60 70
+PLOT_SAMPLES := 30
+SWEEP ?= model/sweep.csv
+
+# the datasheet's figures in doc/figures, from runs in build/plots and the THD sweep in SWEEP
+plots: JOBS := 3
+plots: picture model
+	mkdir -p build/plots
+	signoff sim $(CONFIG) ac --corner tt,slow,fast --samples 0 -j $(JOBS) --out build/plots/ac
+	signoff sim $(CONFIG) ac --corner tt --samples $(PLOT_SAMPLES) -j $(JOBS) --out build/plots/samples
+	signoff sim $(CONFIG) startup --corner tt,slow,fast --samples 0 -j $(JOBS) --out build/plots/startup
+	printf '%s\n' $(PLOT_TEMPERATURES) | xargs -P $(JOBS) -n 1 sh -c 'signoff sim $(CONFIG) ac --corner tt --samples 0 \
+	  --at temp=$$0 --at temp_c=$$0 -j 1 --out build/plots/temperature/$$0 > build/plots/temperature_$$0.log 2>&1 \
+	  || { echo "failed: temperature $$0, see build/plots/temperature_$$0.log"; exit 1; }'
+	$(PYTHON) doc/figures/plots.py --runs build/plots --sweep $(SWEEP) --samples $(PLOT_SAMPLES) \
+	  --temperatures $(PLOT_TEMPERATURES) --out doc/figures
+
+.PHONY: sweep
+
+# the model's modulation-index sweep at each corner, beside the transistor channel at m = 0.5
+sweep: model
+	signoff sim $(CONFIG) model --corner tt,slow,fast --samples 0 -j 3 --out build/sweep/model
+	signoff sim $(CONFIG) thd --corner tt,slow,fast --samples 0 -j 3 --out build/sweep/thd
+	$(PYTHON) model/sweep.py build/sweep model/sweep.csv
