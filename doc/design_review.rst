@@ -6,7 +6,8 @@ has its failing case, its severity, the fix taken into the architecture (or the 
 or run that covers it. Findings S1 and S2 come from a second reading of the architecture and the specification, S3 to S8 from
 running the first cut, R12 to R16 from a review of the plan for the corners, the layout and the model, and
 S9 to S14 from a review of the proposed changes for f0 over the corners, made by a reader with no part in
-them.
+them, and M1 to M17 from a reading of the model's draft equations against the core's netlist by another
+such reader, who checked the f0 figures at tt on the schematic core.
 No limit of the specification was eased for any of them.
 
 Severity: *blocks* means a binding row fails without the fix, *degrades* means a row loses margin or a
@@ -178,10 +179,13 @@ figure is wrong, *hides* means a failure could pass unseen.
        level, where the loop bench cuts it.
      - loop bench on the extracted core at every corner.
    * - R13
-     - The model's plain formula misses the transistors' f0 by 4.2 % at tt.
+     - The model's plain formula misses the transistors' f0 by 4.2 % at tt (3.8 % with the drawn core:
+       937 Hz against 974 Hz, C at 100 kHz).
      - blocks model_f0
-     - Not built yet: the model and its bench are pending.
-     - none yet.
+     - The model bench takes each integrator's gains and C near f0 from the admittance of VBP, VLP and
+       VREF at the channel's f0 (findings M1 to M8). Its f0 reads 0.12 % off at tt, 0.11 % at slow and
+       0.07 % at fast (model bench, extracted core); the attempts are in the note on the model.
+     - row ``model_f0`` (model bench) at every corner.
    * - R14
      - ``--at temp=`` moves only the simulator's temperature, so temp_c and the resistor's coefficient
        could stay at the corner's value.
@@ -243,3 +247,112 @@ figure is wrong, *hides* means a failure could pass unseen.
      - The gate capacitors are thick-oxide devices at 0.27 V to 0.37 V to VSS, so no supply appears
        across their oxide.
      - none; by construction.
+   * - M1
+     - C1 and C2 taken at 100 kHz (21.97 pF and 22.26 pF on the schematic core) where 20.61 pF and 21.65 pF set
+       f0: the follower references' gates follow their state at 1 kHz and only partly at 100 kHz, and the
+       mirror lag of M2 fades there. The model's f0 reads 4.7 % low from this alone.
+     - blocks model_f0
+     - C from the admittance of the three nodes at the channel's f0, with the capacitance between the
+       states and the lag terms taken apart.
+     - model bench.
+   * - M2
+     - The E+ mirrors' diode nodes (about 1.2 us and 1.7 us, more with the cascode nodes) act as a negative
+       capacitance on their own node and raise f0 by about 1 % and Q by 3 %.
+     - degrades model_f0, Q
+     - lag1 and lag2 in the model, from the imaginary parts of the admittance from VREF into node 1 and
+       from node 1 into node 2 (2.7 us and 2.9 us at tt, extracted core). The lag shortens as the
+       mirror's current rises.
+     - model bench (model_q against channel_q).
+   * - M3
+     - The E units' Early voltage is only about 4 V and their drains sit at different voltages, so the E
+       cells carry 0.3 % to 0.9 % less than I_O and the integrators' gains fall 1 % below I_O/(n U_T).
+     - degrades model_f0
+     - Each E cell's gain is measured at the real bias from the admittance; the E+ cells, whose sources
+       move with the state while their drains are held, carry the E unit's relative slope early_e
+       (0.25 /V at tt); each mirror's DC current beyond its cells' gains is an offset from the balance.
+     - model bench.
+   * - M4
+     - The followers' compensation capacitors make the source node lag its state by about 1.2 deg at
+       1 kHz, which adds about -0.14 pF at node 1 and +0.38 % to f0.
+     - degrades model_f0
+     - Contained in node 1's admittance at f0; no term of its own.
+     - model bench.
+   * - M5
+     - The draft divided every exponent of a node by the follower's tracking, which scales the
+       cross-couplings too and lowers f0 by 0.8 %; the follower only moves the source node.
+     - degrades model_f0
+     - The source node moves by tracking times its own state (0.987 at tt, from the source nodes'
+       response to the injections).
+     - model bench.
+   * - M6
+     - n from a diode-connected sweep reads gm + gds and comes out 0.9 % low.
+     - degrades model_f0
+     - n from a 1 mV gate step on a replica with its terminals at the operating point and its body on
+       its source node.
+     - model bench (figure n).
+   * - M7
+     - The E cells' gate capacitance joins the two states (about 0.33 pF each way); taken from the
+       diagonal of the admittance it is counted twice.
+     - degrades model_f0
+     - c12 from the off-diagonal with VREF held, and taken out of C1 and C2.
+     - model bench.
+   * - M8
+     - VREF is not AC ground: the reference diode drives about 1.6 pF of gates, two of them towards the
+       source nodes, and VREF moves 1.2 % of VBP at f0, which raises Q by 2.7 %.
+     - degrades Q
+     - VREF is a node of the model with its diode, c_ref and the couplings c_ref1, c_ref2, from a third
+       injection.
+     - model bench.
+   * - M9
+     - The damping sink has no cascode and sits 47 mV below its master's drain, so it carries 0.4965 I_O.
+     - degrades Q
+     - The bias block is simulated with its damping port held at VBP's voltage; the sink's conductance
+       is part of g1.
+     - model bench.
+   * - M10
+     - The leak is 0.0069 I_O, not 0.0077, and its W = 1 devices spread over the corners.
+     - none on f0
+     - Measured at each corner with its port held at VLP's voltage.
+     - model bench.
+   * - M11
+     - The input loop is of second order (+0.47 % gain and +0.28 deg at 1 kHz, peaking towards 15 kHz),
+       where the model has one pole on the log device's gate.
+     - degrades the model's THD and HP above f0
+     - None yet. The model keeps one pole (cin) from the log device's measured response; its HP at
+       10 f0 reads 0.2 dB against 1.1 dB on the transistors, as stated in the note on the model.
+     - sweep CSV and the note on the model.
+   * - M12
+     - The native gate capacitance rises about 3.4 pF/V with the state, which adds about 0.1 % of THD.
+     - degrades the model's THD
+     - gate_share and gate_slope in the model, from one array's C-V at the state's voltage.
+     - model bench.
+   * - M13
+     - One exponent stood for two ratios: the log device runs at about 1.3 nA a unit and the reference
+       diode and expanders at 2.5 nA, with slope factors 1.461 and 1.474.
+     - degrades the model's THD
+     - n_log and n_out from replicas of the log device and the BP expander. The rise of n with current
+       is not modelled.
+     - model bench.
+   * - M14
+     - The HP source mirror has a pole near 59 kHz and no cascode, so HP reads about 0.85 % high and
+       1 deg late at f0, with 1.5 nS of output conductance.
+     - none on f0
+     - mirror_hp is a DC gain only; the pole is left out and stated.
+     - sweep CSV (HP amplitude).
+   * - M15
+     - The E- devices' drains sit on the states, so an Early term might load them.
+     - none
+     - Their drains follow their source nodes, so the drain-source voltage stays put; the model carries
+       only the (1 - tracking) part.
+     - model bench.
+   * - M16
+     - The state_start switches and the well junctions might load the states.
+     - none
+     - About 1 fF and 0.13 pA on each state, and the wells load only the source nodes; no term.
+     - none.
+   * - M17
+     - I_O from the PTAT alone skips the bias copies' error.
+     - degrades model_f0
+     - I_O is I_B/4 from the bias block fed by the PTAT block, with I_B's port held at the channel's
+       voltage; the PTAT block's I_P must lie within 1 % of the channel's.
+     - model bench.

@@ -1,0 +1,60 @@
+# Verilog-A model and its agreement with the transistors
+
+`model/spilda.va` holds the channel's state equations in the log domain: the two state nodes with C1
+and C2, the five E cells, the two E+ mirrors with their diode-node poles, the reference diode's node,
+the damping and leak sinks, the log device on the input, and the three output currents with their DC
+parts. OpenVAF compiles it (`make model`), and every simulation of `signoff/spilda.toml` loads it.
+
+The model bench (`benches/model.py`) runs at each corner. It simulates the PTAT, bias and output blocks
+alone with their ports held at the channel's operating voltages (I_P, I_O = I_B/4, the damping, leak,
+reference and input-bias ratios, the expanders' output conductance), one native-gate array and one MIM
+array (gate share and the gate's C-V slope), and the channel with replicas and three AC injections
+(VBP, VLP, VREF, 600 Hz to 1400 Hz). The admittance of the three nodes at the channel's f0 gives each E
+cell's gain at the real bias, the capacitances near f0 and the mirror lags. It then runs the model and
+the channel on the same AC sweep and prints `f0_error_pct`.
+
+## Attempts on model_f0 (at most 3 %)
+
+The plain formula f0 = I_O/(2 pi C n U_T) with I_O = 5.07 nA, C = 22.9 pF at 100 kHz (core block bench)
+and n = 1.454 of an E replica gives 937 Hz at tt against 974.3 Hz (ac bench, extracted core), 3.8 %
+off. The design review, finding R13, recorded 4.2 % for the earlier core.
+
+1. C1 and C2 near f0 from the 2 x 2 admittance of the two states, and the drop of each integrator's
+   gain below an E replica's (1 % and 2 %) taken as a larger slope factor on every exponent of its node.
+   Model bench, tt, extracted core: 945.6 Hz against 974.3 Hz, 2.94 %. The capacitance between the
+   states, which the model kept apart, shifted the BP peak: 970.8 Hz without it.
+2. The E+ mirrors' lag as explicit poles, with C then raised by the lag term. Still 3.03 % at tt,
+   because the capacitance between the states was counted in C1 and C2 as well as on its own.
+3. That capacitance taken out of C1 and C2: 0.60 % at tt, 1.42 % at slow, 0.13 % at fast. Q read 2.079
+   against 2.082 at tt.
+4. After the review of the equations (findings M1 to M17 in the design review): VREF became a node of
+   the model with its diode, gate load and coupling to the source nodes, the follower's tracking acts
+   only on its own node's state, each E cell's gain comes from the three-node admittance and the input
+   cell's from the states' response at 10 Hz, and the E+ cells carry their Early effect. Model bench,
+   extracted core: 0.12 % at tt (973.1 Hz against 974.3 Hz), 0.11 % at slow, 0.07 % at fast. Q agrees
+   within 0.3 % at every corner.
+
+## Modulation-index sweep
+
+`make sweep` runs the model bench and the thd bench at each corner and then the model alone from
+m = 0.05 to 1.0 at its own f0, 24 periods a point, the last 8 analysed. `model/sweep.csv` holds the
+result. At m = 0.5 the model's BP and LP amplitudes at f0 lie 1.2 % to 1.9 % above the transistors'
+and HP's 2.4 % to 3.0 % above (model against extracted core, three corners). HP carries its mirror's
+pole and the input loop's peaking, which the model leaves out (findings M11 and M14). THD does not: at m = 0.5 the model gives 0.44 % at tt against 0.21 % on
+the transistors, both mostly second harmonic.
+
+We looked for the missing term and did not find it:
+
+- Taken one at a time out of the model, the capacitance between the states moves BP's second harmonic
+  the most (0.63 % of the 0.44 %).
+- The same capacitance added to the transistors does the same there: 0.6 pF between VBP and VLP
+  (thd bench deck at tt, schematic blocks around the extracted core) raised BP's second harmonic from
+  0.09 % to 0.91 %. The circuit's own 0.41 pF should therefore add about 0.6 %, which means the circuit
+  holds a term of opposite phase that the model lacks.
+- Candidates not in the model: the slope factor's rise with current in the E cells and the expanders
+  (design review, finding M13), the second-order input loop (M11), and the follower's loop dynamics
+  beyond its tracking.
+
+At m = 1.0 the model stops with a timestep too small at every corner, in the third period. The BP state
+then swings by Q m/K = 1 and reaches zero in the linear domain, so the E+ currents into node 1 grow
+without bound. The transistors were not run there.
