@@ -1,0 +1,688 @@
+Spilda datasheet
+================
+
+Spilda is one channel of an acoustic wake-up filter bank for a wearable audio chip on SKY130. It is a
+second-order log-domain band-pass filter centred at 1 kHz with Q = 2. It takes a signal current at IIN
+and delivers LP, BP and HP sink currents at the same time, each with unity gain in its pass band. The
+channel carries its own PTAT bias and start-up. The whole channel draws 203 nA at tt with the test mode off
+(idd bench, tt, extracted core).
+
+This note is for the designer who places the channel in the bank. Every figure names its bench, corner
+and netlist. The channel benches simulate the drawn core as Magic extracts it, with its wiring
+capacitance, and the other blocks as schematic netlists with estimated wire loads.
+
+
+Operation
+---------
+
+The two states are gate voltages on the capacitors C1 and C2. A grounded unit nfet in weak inversion
+with gate voltage v_j carries X_j = I_S exp(v_j/(n U_T)), the state's linear value. Each E cell is an
+nfet whose source sits on its node's source node, shared with a reference device that a follower holds
+at I_B = 4 I_O. With the E devices a quarter of the reference's width, an E cell from node k into node j
+carries I_O X_k/X_j. In the linear domain the two nodes then obey
+
+::
+
+   tau dX1/dt = X_in + X_R - X2 - X1/Q     node 1 (C1), BP state
+   tau dX2/dt = X1 - X_R                   node 2 (C2), LP state
+   HP = u - BP/Q - LP                      linear sum of mirrored expander currents
+
+   tau = C n U_T / I_O,   f0 = I_O / (2 pi C n U_T)
+
+where u is the input's signal part. The reference term X_R comes from a diode at 2 I_O, so both states
+rest at 2 I_O (K = 2). The damping term is a constant sink of I_O/Q at node 1, so Q is the ratio of two
+mirrored currents. The loop is linear although every cell is exponential.
+
+- Every E-cell device has its body on its own node's source node, in an isolated p-well over deep
+  n-well, so that body effect does not enter the slope factor.
+- The translinear drains that must match (E+ inputs, log device, expanders, test output) are cascoded
+  from one line (VCN), because the kit's weak-inversion Early voltage is only 6 V to 12 V (the design
+  review, finding R5).
+- The input is a log device whose gate is driven by a local loop (an integrator and a follower). The
+  signal current then charges only the log device's cascode, the loop's sense input and the source's own
+  capacitance, and C_in/C is 0.0145 with the bench's 0.3 pF (log_in block bench, tt, extracted core).
+- Output expanders convert the states back to currents. The BP expander is scaled by 1/Q, so the BP
+  output has unity gain at f0.
+- A leak of about I_O/130 from the LP state removes a latched DC state of the LP integrator (the note on
+  the latched LP state). It makes that integrator lossy by about 0.8 %.
+- The cell ``state_start`` holds both states at VREF, their DC value, after power-up until the bias has
+  settled, and then lets them go (the note on channel start-up).
+
+PTAT bias with resistor-coefficient cancellation
+   The bias is a weak-inversion beta multiplier with a res_xhigh_po resistor of 1535 um in ten segments.
+   Its current I_P is I_O, about 5.07 nA at tt (block benches, tt, extracted core). A plain PTAT puts a
+   voltage proportional to U_T across the resistor. The resistor's own coefficient, about -2500 ppm/K,
+   then makes R alone span 1.60 to 1 between slow and fast, where the f0 row allows 1.5 to 1 for every
+   term together (the note on f0 at the slow and fast corners, Analysis). A third path, five regular
+   devices over one low-threshold nfet, lies in parallel with the wide side of the pair. The
+   low-threshold device weakens against the regular ones as the temperature rises, so the resistor's
+   voltage rises more slowly than U_T by the resistor's coefficient, and I_P R(25 C)/U_T stays flat. It
+   lies within 0.66 % over tt, ss and ff at 0 C, 27 C and 70 C (ptat block bench, schematic). In
+   f0 = I_O/(2 pi C n U_T) the resistor's coefficient and U_T then cancel, and f0 stays flat over
+   temperature apart from the drift of C and n.
+
+Native-gate share of C
+   Each state node holds three 31 um MIM squares (5.8 pF) and 54 native thick-oxide nfets
+   (nfet_03v3_nvt, W = 100, L = 0.9, 14.6 pF) with the gate on the state and source, drain and body on
+   VSS. At the state's 0.27 V to 0.37 V they are inverted, and one unit's capacitance moves under 0.5 %
+   between tt, slow and fast (C-V deck of one unit). About three quarters of C is gate oxide, whose
+   thickness the kit's corners do not move, and this narrows the f0 spread that the MIM corner alone
+   would cause. C1 is 22.8 pF and C2 23.0 pF (core block bench, tt, extracted core). Every state
+   capacitor is referred to VSS and has no supply terminal.
+
+Test current
+   A static pin, TEST_EN, switches a sink of 100 I_O onto the ITEST pad. The test mirror runs from its
+   own always-on copy of 2 I_O, with a 50x output whose gate stays biased, and TEST_EN switches only its
+   drain path. Its DC reading predicts f0 without an AC sweep, as described under Test mode.
+
+Departures from the architecture
+   The landed design departs from the Spilda architecture in these points:
+
+   - I_P is set by the PTAT with the coefficient path above, and was scaled up by 1.054 to centre f0
+     between the slow and fast corners. The architecture's budget of about 4.8 nA from U_T ln 8/R no
+     longer holds.
+   - About three quarters of C is native thick-oxide gate on VSS, against the 40 % gate share of the
+     architecture (Signal path). Thin-oxide pfet gates from VDD were tried and dropped (the design review,
+     finding S9, and the note on f0 at the slow and fast corners, attempt 2).
+   - The reference diode carries 2 I_O (K = 2), against I_O in the architecture (Signal path).
+   - The source nodes sit at 67 mV (core block bench, tt, extracted core), below the 110 mV that the
+     architecture (Signal path) asks for. The followers' sinks work there as controlled sinks.
+   - The input node sits near 0.72 V at tt, not 0.45 V.
+   - The architecture gives the outputs a compliance of 0.6 V to VDD. That range was not swept.
+   - The states' preset (``state_start``), the LP leak and the HP output's DC part of 2 I_O are not in
+     the architecture.
+
+
+Block diagram
+-------------
+
+::
+
+                TEST_EN              ITEST (100 x I_O)
+                   |                    ^
+      +------------v-----+              |
+      | ptat  (start-up) |--I_P--> bias --------------------------> test_mirror
+      +------------------+           | I_B = 4 I_O   | I_O/Q, 2 I_O
+                                     v               v
+   IIN --> log_in --v_in--> [ core: E cells, source-node followers, C1, C2 ] --v_bp, v_lp--> exp_out --> IBP
+    (I_O + i_in)             node 1 (C1): BP state                                       |         --> ILP
+                             node 2 (C2): LP state                                       +--v_in-> --> IHP
+
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 30 48
+
+   * - Pin
+     - Direction
+     - DC level, compliance
+     - Description
+   * - VDD
+     - supply
+     - 1.62 V to 1.98 V
+     - Supply. 203 nA at tt with TEST_EN low (idd bench, tt, extracted core).
+   * - VSS
+     - supply
+     - 0 V
+     - Ground, and the return of both state capacitors.
+   * - IIN
+     - input
+     - near 0.72 V at tt
+     - Signal current only. The DC bias I_O is made on chip, and the source must draw no DC from the
+       node. Every bench feeds it through 10 Gohm in parallel with 0.3 pF, returned to the node's own
+       voltage. The modulation index m is the signal's peak over I_O.
+   * - IBP
+     - output
+     - sink, loaded in every bench by a pfet diode (W = 8, L = 4) to VDD
+     - BP current, DC part I_O, unity gain at f0.
+   * - ILP
+     - output
+     - as IBP
+     - LP current, DC part 2 I_O, unity gain below f0.
+   * - IHP
+     - output
+     - as IBP
+     - HP current, DC part 2 I_O, unity gain above f0. Sinks a pulse at start-up, see Limitations.
+   * - TEST_EN
+     - input
+     - static CMOS level
+     - High enables the test current.
+   * - ITEST
+     - output
+     - sink, read with the pad held at 0.9 V
+     - 100 I_O when TEST_EN is high. 1.6 pA when low, 16 pA at fast (testmode bench, extracted core).
+
+The next stage's mirror input is modelled by the pfet diode above. Every output sinks current, so the
+next stage must take a DC part of I_O or 2 I_O as well as the signal.
+
+
+Electrical characteristics
+--------------------------
+
+The figures come from the last sign-off runs of the channel and of the drawn core. The corners are tt
+(tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C), each
+with the PTAT resistor's coefficient applied at the corner's temperature. Minimum and maximum are taken
+over the three corners, with the corner that gives them in parentheses, and typical is tt. Mismatch
+figures come from 30 seeded samples at tt. Every limit is the specification's, except the rows marked
+(project), which are the project's own. A stretch row gates nothing.
+
+Filter
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 10 8 10 14 18
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Run
+   * - f0 (Hz)
+     - BP peak
+     - 818 (slow)
+     - 974
+     - 1178 (fast)
+     - 800 to 1200
+     - ac, extracted core
+   * - Q
+     - BP, from the half-power points
+     - 2.08
+     - 2.08
+     - 2.08
+     - 1.6 to 2.4
+     - ac, extracted core
+   * - f0 mismatch, sigma/mean
+     - 30 samples at tt
+     -
+     - 0.021
+     -
+     - at most 0.05
+     - ac, tt, extracted core
+   * - BP peak gain (dB)
+     - at f0
+     - 0.41 (fast)
+     - 0.44
+     - 0.45 (slow)
+     - -1.5 to 1.5 (stretch)
+     - ac, extracted core
+   * - LP gain (dB)
+     - at f0/10
+     - -0.22 (fast)
+     - -0.18
+     - -0.17 (slow)
+     - -1.5 to 1.5 (project)
+     - ac, extracted core
+   * - HP gain (dB)
+     - at 10 f0
+     - 0.96 (slow)
+     - 1.10
+     - 1.27 (fast)
+     - -1.5 to 1.5 (project)
+     - ac, extracted core
+   * - HP rejection (dB)
+     - at f0/10
+     - -32.5 (slow)
+     - -32.3
+     - -31.1 (fast)
+     - at most -26 (project)
+     - ac, extracted core
+   * - LP rejection (dB)
+     - at 10 f0
+     - -40.5 (slow)
+     - -40.3
+     - -40.1 (fast)
+     - at most -26 (project)
+     - ac, extracted core
+   * - HP DC part over I_O
+     - operating point
+     - 2.01 (tt, slow)
+     - 2.01
+     - 2.02 (fast)
+     - at least 1.5 (project)
+     - ac, extracted core
+   * - LP and HP shape misses
+     - level and phase below, at and above f0
+     - 0
+     - 0
+     - 0
+     - 0 (project)
+     - ac, extracted core
+   * - Input DC drawn by the source (% of I_O)
+     - bench source at the node's voltage
+     - <0.001
+     - <0.001
+     - <0.001
+     - at most 1 (project)
+     - ac, extracted core
+
+Linearity and noise
+~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 10 8 10 14 18
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Run
+   * - THD (%)
+     - BP output, m = 0.5 at the measured f0
+     - 0.18 (fast)
+     - 0.21
+     - 0.24 (slow)
+     - at most 1
+     - thd, extracted core
+   * - Clip margin
+     - least output current over its DC part, any output, m = 0.5 at f0
+     - 0.48 (tt, slow)
+     - 0.48
+     - 0.49 (fast)
+     - at least 0.2 (project)
+     - thd, extracted core
+   * - Dynamic range (dB), estimate
+     - BP rms at 1 % THD over .noise output noise, 100 Hz to 10 kHz
+     - 45.7 (slow)
+     - 46.2
+     - 46.8 (fast)
+     - at least 40
+     - dr, extracted core
+   * - Dynamic range, stretch (dB)
+     - as above
+     - 45.7 (slow)
+     - 46.2
+     - 46.8 (fast)
+     - at least 46 (stretch), missed at slow
+     - dr, extracted core
+   * - THD, model (%)
+     - BP output, m = 0.5 at the model's own f0
+     - 0.44 (tt, slow)
+     - 0.44
+     - 0.47 (fast)
+     - none
+     - ``make sweep``, model
+
+Test current
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 10 8 10 14 18
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Run
+   * - f0 prediction error (%)
+     - I_TEST at 0.9 V with nominal C and n, against the measured f0
+     - 0.09 (tt)
+     - 0.09
+     - 0.54 (slow)
+     - at most 10
+     - testmode, extracted core
+   * - f0 prediction error, core configuration (%)
+     - as above, judged with the drawn core's DRC and LVS
+     - 0.09 (tt)
+     - 0.09
+     - 0.54 (slow)
+     - at most 10
+     - testmode, extracted core
+   * - f0 shift with TEST_EN high (%)
+     - against TEST_EN low
+     - <0.001
+     - <0.001
+     - <0.001
+     - at most 0.5 (project)
+     - testmode, extracted core
+
+Supply, start-up and stability
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 10 8 10 14 18
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Run
+   * - Supply current (nA)
+     - TEST_EN low, no input signal
+     -
+     - 203
+     -
+     - at most 300
+     - idd, tt, extracted core
+   * - PTAT start-up (ms)
+     - after a 100 us supply ramp
+     - 0.27 (fast)
+     - 0.29
+     - 0.32 (slow)
+     - at most 5
+     - startup, extracted core
+   * - States settled (ms)
+     - both states within 5 mV of their final value, after the ramp
+     - 0.91 (fast)
+     - 1.19
+     - 2.77 (slow)
+     - at most 5 (project)
+     - startup, extracted core
+   * - States settled, mismatch (ms)
+     - as above, worst of 30 samples at tt
+     -
+     -
+     - 2.45
+     - at most 5, every sample (project)
+     - startup, tt, extracted core
+   * - Phase margin (deg)
+     - worst local loop (source-node followers, input loop)
+     - 64.9 (fast)
+     - 67.3
+     - 69.4 (slow)
+     - at least 45
+     - loop, extracted core
+   * - Function, tt (dB)
+     - BP gain, 1 kHz tone of 1.2 nA peak after a supply ramp
+     -
+     - 0.38
+     -
+     - -2 to 2
+     - function, tt, extracted core
+   * - Function (dB)
+     - as above
+     - -1.88 (slow)
+     - 0.38
+     - 0.38 (tt)
+     - -6 to 3
+     - function, extracted core
+   * - Resistor coefficient error (%)
+     - R(temp_c)/R(25 C) against the kit's coefficient
+     - 0.0001 (tt)
+     - 0.0001
+     - 0.0021 (fast)
+     - at most 1 (project)
+     - ptat_block, schematic
+
+Model
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 10 8 10 14 18
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Run
+   * - Model f0 error (%)
+     - Verilog-A model against the transistors, same AC sweep
+     - MODEL_F0_MIN
+     - MODEL_F0_TYP
+     - MODEL_F0_MAX
+     - at most 3
+     - model, model against extracted core
+   * - Model Q
+     - as above
+     - 2.081 (fast)
+     - 2.087
+     - 2.088 (slow)
+     - none
+     - model, model
+
+The followers' loops set the phase-margin row. The input loop reads 80.0 deg at tt, 81.5 deg at slow
+and 78.0 deg at fast (loop bench, extracted core, the note on the input loop read through a
+right-half-plane pair). The function bench plays a fixed 1 kHz tone, so its BP gain falls at slow and
+fast, where f0 moves away from 1 kHz.
+
+The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and its LVS
+matches (core configuration).
+
+Block figures at tt, from the block benches with the core extracted: C1 = 22.8 pF and C2 = 23.0 pF,
+each 5.8 pF of MIM and 14.6 pF of native gate plus the other gates and wiring. The source nodes sit at
+67 mV, and the inversion coefficient is at most 0.001 for the grounded units and 0.00014 for the E cells.
+I_P is 5.07 nA.
+
+
+Test mode
+---------
+
+The test current reads I_O, which the PTAT sets, so one DC reading predicts f0 from the core's nominal
+capacitance and slope factor. A production tester uses it as follows:
+
+1. Drive TEST_EN high and hold the ITEST pad at 0.9 V. The testmode bench takes the prediction's
+   reading at 0.9 V. It also prints ITEST at 0.5 V and 1.3 V, whose figures are not recorded.
+2. Wait for ITEST to settle. The testmode bench measures the time ITEST takes to come within 1 % of its
+   DC reading after the enable edge, but that figure is not among the recorded results, so we give none
+   here.
+3. Read I_TEST and predict
+
+   ::
+
+      f0 = I_TEST / (100 x 2 pi x C x n x U_T)
+
+   with C = 22.9 pF and n = 1.41, and U_T = kT/q at the die's known temperature. C is the mean of C1 and
+   C2 from the core block bench at tt on the extracted core. n is the loop's effective slope factor,
+   (I_TEST/100)/(2 pi f0 C U_T), fitted from the testmode bench at tt on the extracted core. It is lower
+   than the 1.46 of a lone E-cell device.
+4. Screen the predicted f0 against the specification's limits of 800 Hz to 1200 Hz. There is no trim,
+   so a part outside them is rejected, not adjusted.
+
+The channel keeps filtering while TEST_EN is high. f0 moves by less than 0.001 % (testmode bench, every
+corner, extracted core), because the test mirror's gate stays biased from its own copy of 2 I_O and
+TEST_EN switches only the drain. The supply current rises by the test current while it is enabled.
+
+Accuracy of the prediction (testmode bench, extracted core, no mismatch):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 16 38
+
+   * - Corner or crossing
+     - Process, VDD, temp
+     - Res, cap
+     - Error (%)
+   * - tt
+     - tt, 1.8 V, 27 C
+     - nominal
+     - 0.09
+   * - slow
+     - ss, 1.62 V, 0 C
+     - high, high
+     - 0.54
+   * - fast
+     - ff, 1.98 V, 70 C
+     - low, low
+     - 0.14
+   * - slow_cold_high_supply
+     - ss, 1.98 V, 0 C
+     - high, high
+     - 3.33
+   * - fast_hot_low_supply
+     - ff, 1.62 V, 70 C
+     - low, low
+     - 2.62
+   * - ss_low_rc
+     - ss, 1.62 V, 0 C
+     - low, low
+     - 6.44
+   * - ff_high_rc
+     - ff, 1.98 V, 70 C
+     - high, high
+     - 6.76
+   * - slow_hot
+     - ss, 1.62 V, 70 C
+     - high, high
+     - 0.93
+   * - fast_cold
+     - ff, 1.98 V, 0 C
+     - low, low
+     - 0.48
+
+The crossings come from one run of every bench at each crossing (the note on the crossings), made just
+before the channel's wire loads were cut to the routes between blocks, a change that moved f0 by 0.1 %.
+The error is largest with the passives crossed against the transistors (ss_low_rc and ff_high_rc). The
+prediction was not run under mismatch, and the silicon terms under Limitations are not in these
+figures.
+
+
+Verilog-A model
+---------------
+
+``model/spilda.va`` carries the channel's state equations in the log domain for records too long for the
+transistors, such as the modulation-index sweep. It is continuous-time only and compiles with OpenVAF
+(``make model``). Its nodes are the two states with C1 and C2, the log device's gate, VREF, and the two
+E+ mirrors' diode nodes. Each E cell carries I_O exp((v_k - s_j)/(n U_T)) times its gain, where the
+follower moves the source node s_j by its tracking times the node's own state. The model also holds the
+damping and leak sinks, the capacitance between the states, VREF's coupling to the source nodes, the
+E+ cells' Early effect, the native gate's C-V slope, and the three outputs with their DC parts.
+
+The model bench takes every parameter at the corner it runs at, from the PTAT, bias and output blocks
+simulated alone with their ports held at the channel's voltages, from one gate array and one MIM array,
+and from the admittance of VBP, VLP and VREF near f0 in the channel. It then runs the model and the
+channel on the same AC sweep. The model's f0 and Q agree with the transistors within 0.2 % and 0.3 %
+at every corner (model bench, model against extracted core).
+
+The model parts from the transistors in distortion. At m = 0.5 it gives 0.44 % of THD at the BP output
+at tt, against 0.21 % on the transistors, and its BP and LP amplitudes lie 1.2 % to 1.9 % high and HP's
+2.4 % to 3.0 % high (``make sweep``, ``model/sweep.csv``). The input loop's second-order response, the
+HP mirror's pole and the slope factor's rise with current are not in the model. At m = 1.0 the BP
+state swings by Q m/K = 1, reaches zero in the linear domain, and the model stops in every corner.
+The model was not run under mismatch.
+
+
+Curves
+------
+
+Responses
+~~~~~~~~~
+
+.. figure:: figures/responses.png
+
+   BP, LP and HP responses at tt, slow and fast (ac bench, extracted core).
+
+The BP output peaks at f0, the LP output passes below f0 and the HP output above it. The spread of f0
+between the corners is the row f0 above (818 Hz to 1178 Hz).
+
+THD against modulation index
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: figures/thd_modulation.png
+
+   BP THD at f0 against the modulation index. The curves are the Verilog-A model's sweep (``make
+   sweep``, model), and the points at m = 0.5 are the transistors (thd bench, tt, slow and fast,
+   extracted core).
+
+The transistor points are the THD row, 0.18 % to 0.24 % against a limit of 1 %. The model reads about
+twice as high, mostly in the second harmonic, and reaches 1 % near m = 0.8. At m = 1.0 it stops in every
+corner, as stated under Verilog-A model.
+
+f0 over temperature
+~~~~~~~~~~~~~~~~~~~
+
+.. figure:: figures/f0_temperature.png
+
+   f0 from 0 C to 70 C at tt (ac bench, extracted core). Each point is one run with the simulator's
+   temperature and temp_c set to the same value, so the PTAT resistor carries its coefficient at that
+   temperature.
+
+f0 rises from 966.6 Hz at 0 C to 984.2 Hz at 70 C, a spread of 1.8 % of the mean (ac bench, tt,
+extracted core). With the coefficient cancelled, what remains is mostly the drift of n and of the
+E cells' currents.
+
+f0 under mismatch
+~~~~~~~~~~~~~~~~~
+
+.. figure:: figures/f0_samples.png
+
+   f0 of 30 seeded mismatch samples (ac bench, tt, extracted core).
+
+The samples run from 940.2 Hz to 1016.9 Hz with a mean of 982.3 Hz, and sigma/mean is 0.021 against a
+limit of 0.05. Of that, sigma(I_P) alone is 1.07 % over 30 samples (ptat
+block bench, tt, schematic, the note on f0 at the slow and fast corners).
+
+Start-up
+~~~~~~~~
+
+.. figure:: figures/startup.png
+
+   The PTAT's start-up and the two states after a 100 us supply ramp (startup bench, extracted
+   core).
+
+The PTAT settles first, in 0.29 ms at tt (startup bench, tt, extracted core). The preset ties both
+states to VREF, so the reference current of 2 I_O charges them together with VREF, and they stay near
+0 V until the bias copies and their cascode lines are up. They then come within 5 mV of their final
+values, 1.19 ms after the ramp at tt and 2.77 ms at slow (startup bench, tt and slow, extracted core).
+
+Core layout
+~~~~~~~~~~~
+
+.. figure:: core_layout.png
+
+   The drawn core, 166 um x 170 um.
+
+The two MIM arrays lie side by side with the native gate capacitors under the plates. Each node's E
+cells and follower reference units sit in a common-centroid row with a shorted dummy at each end, in
+their own p-well over deep n-well. The p-well and deep n-well junctions are not extracted by Magic, so
+they stand beside the core as the cell ``wells`` (the note on the well junctions).
+
+
+Limitations
+-----------
+
+- The stretch dynamic range of 46 dB is missed at slow, at 45.7 dB (dr bench, slow, extracted core).
+  tt reads 46.2 dB and fast 46.8 dB. The binding row of 40 dB is met at every corner.
+- The dynamic range is an estimate. Its noise is ngspice's .noise, to which the dr bench adds the PTAT
+  resistor's thermal noise, because .noise leaves it out of the kit's behavioural resistor body. The
+  devices are silent in transient. We expect the PTAT's noise to modulate f0 more than it adds to the
+  output, and that was not simulated.
+- The kit's FET models keep the oxide thickness fixed across ss and ff, while silicon moves it by about
+  ±3.7 %. The gate-oxide share of C, and with it f0 and the test-current prediction, carries that spread.
+  It is an estimate and no simulated corner includes it.
+- The PTAT's coefficient cancellation rests on the gap between the regular and low-threshold nfet
+  thresholds. I_P moves by about 0.58 % per mV of that gap, which the kit moves by only 4 mV between its
+  corners. In silicon the two implants vary apart, and ±10 mV would move f0 by about ±6 %. This is an
+  estimate, not a simulated corner (the note on f0 at the slow and fast corners, attempt 1). Because it
+  moves I_O, the test current reads it.
+- The f0 margins are small. f0 lies at 818 Hz at slow and 1178 Hz at fast (ac bench, extracted core),
+  and it comes closest to the limits at the crossings with the passives crossed, 822.0 Hz (ff, high R
+  and C) and 1190.7 Hz (ss, low R and C) (ac bench, crossings, extracted core). The threshold-gap risk
+  above is larger than these margins.
+- The sf and fs corners were not run. The crossings cover ss and ff against the other supply,
+  temperature and passive corners, without mismatch.
+- Mismatch was run only at tt. Under mismatch the HP output at f0/10 reads -20.5 dB at worst over 30
+  samples, -30.0 dB on average with a spread (one sigma) of 7.0 dB, against -32.3 dB nominal (ac bench, tt,
+  extracted core). The worst sample would miss the project's -26 dB row, which is judged only at the
+  nominal corners. The HP null spread is recorded, not gated. Its cause is the slope factor's rise with
+  current density (the note on the slope factor).
+- The HP output sinks a pulse at power-up, about 2.1 uA for 0.2 ms at tt and 0.4 uA at fast (startup
+  bench, extracted core), as the bias arrives. It comes from the HP expander on the input loop's v_in,
+  which winds up before the cascode line rises (the note on channel start-up). The next stage must
+  tolerate it.
+- The state preset was studied for supply ramps of 10 us to 1 ms (startup bench, schematic, the note on
+  channel start-up). The sign-off benches use a 100 us ramp.
+- The output compliance was not swept. Every bench loads the outputs with a pfet diode to VDD. ITEST was
+  judged only with the pad at 0.9 V.
+- The supply-current limit applies at tt alone. At the crossings the highest figure is 265.6 nA at ff,
+  1.62 V and 70 C (idd bench, extracted core).
+- The well junctions beside the core are fixed capacitances at the tt operating bias. Their leakage and
+  their change with the corner are left out.
+- The function bench's tone is fixed at 1.2 nA peak, a quarter of an I_O of 4.8 nA, while I_P at tt is
+  5.07 nA, so its modulation index is slightly below 0.25.

@@ -4,12 +4,14 @@ Spilda is one channel of an acoustic wake-up filter bank for a wearable audio ch
 second-order log-domain band-pass filter on SKY130, centred at 1 kHz with Q = 2, with simultaneous LP,
 BP and HP current outputs. A PTAT bias sets the integrators' current I_O, so f0 = I_O/(2 pi C n U_T).
 The PTAT's resistor voltage rises more slowly than U_T by the resistor's own temperature coefficient, so
-I_O R/U_T, and with it f0, stays flat over temperature. Three quarters of each state capacitance is
+I_O R/U_T stays flat over temperature, and f0 moves by 1.8 % from 0 C to 70 C. Three quarters of each state capacitance is
 native thick-oxide gate, which the process corners do not move. A static pin switches on a test current
 of 100 I_O whose DC reading predicts f0.
 
 The circuit is hand-written SPICE in `cells/`, one block a file. The testbenches are plain ngspice
-decks in `benches/`, and the measurements are the Python package in `python/spilda/`.
+decks in `benches/`, and the measurements are the Python package in `python/spilda/`. A Verilog-A model
+of the state equations, `model/spilda.va`, takes its parameters from block simulations at each corner
+and carries the modulation-index sweep. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
              TEST_EN              ITEST (100 x I_O)
@@ -29,7 +31,8 @@ From the last `signoff run signoff/spilda.toml` and `signoff run signoff/core.to
 simulates the drawn core extracted by Magic with its wiring capacitance, and the other blocks as schematic
 netlists with estimated wire loads. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C)
 and fast (ff, 1.98 V, 70 C, low R and C), each with the PTAT resistor's coefficient applied at temp_c.
-Mismatch figures come from 30 seeded samples at tt. The model is not built yet.
+Mismatch figures come from 30 seeded samples at tt. The model row compares the Verilog-A model with
+the channel on the same AC sweep.
 
 | row | limit | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
@@ -74,6 +77,9 @@ kit's KLayout deck and in Magic's full rules, and its LVS matches (`signoff run 
   row holds it.
 - The crossings (ss and ff against the other passive corners and supplies, hot and cold) meet every row;
   they are recorded in `doc/notes/crossings.md` (`make crossings`, outside CI).
+- The model's THD at m = 0.5 is about twice the transistors' (0.44 % against 0.21 % at tt); its f0 and Q
+  agree within 0.3 %. `model/sweep.csv` holds the sweep (`make sweep`, outside CI), and
+  `doc/notes/model.md` the attempts and what the model leaves out.
 
 Figures of the blocks at tt (`make blocks`, extracted core): C1 = 22.8 pF and C2 = 23.0 pF, 5.8 pF of MIM
 and 14.6 pF of native gate each plus wiring; source nodes at 67 mV; inversion coefficient at most 0.001
@@ -82,18 +88,21 @@ for the grounded units and 0.00014 for the E cells; C_in/C = 0.0145 at the input
 
 ## Tools
 
-The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with numpy and scipy,
-KLayout's Python module (klayout.db) for the layout script, Magic and Netgen for the extraction and LVS,
-and `signoff`, the sign-off command that judges every row of the specification at each corner and the
+The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, OpenVAF for the Verilog-A model,
+Python 3.11 with numpy, scipy and matplotlib, KLayout's Python module (klayout.db) for the layout
+script, Magic and Netgen for the extraction and LVS, and `signoff`, the sign-off command that judges every row of the specification at each corner and the
 drawn core's DRC and LVS. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, with its reason.
 
 ```
-make setup      # the Python packages that the benches and tests import
+make setup      # the Python packages that the benches, tests and plots import
 make layout     # the drawn core, build/gds/core.gds
+make model      # the Verilog-A model, build/model/spilda.osdi
 make sim        # every bench once at the typical corner, results printed
 make test       # unit tests, then signoff run on signoff/spilda.toml and signoff/core.toml
 make crossings  # every bench at the six crossings of crossings/crossings.toml, outside CI
+make sweep      # the model's modulation-index sweep at each corner, model/sweep.csv, outside CI
+make plots      # the datasheet's curves in doc/figures from their own runs, outside CI
 make picture    # doc/core_layout.png from the layout
 ```
 
@@ -141,9 +150,17 @@ that differs from the simulator's temperature. Every transient uses gear integra
 measures each local loop's gain by Tian's method: the followers are cut at the core's sink-gate ports,
 which stay schematic when the core is extracted, and the input loop at its integrator's input gate.
 
-Two planted faults are caught in CI. `tests/faults/damping_ratio.patch` doubles the damping current and
-must fail the Q row. `tests/faults/layout_source_tap.patch` leaves out the contact that takes each source
-node out of its p-tap strip in `layout/core.py`, and must fail LVS.
+Three planted faults are caught in CI. `tests/faults/damping_ratio.patch` doubles the damping current and
+must fail the Q row. `tests/faults/c2_array_short.patch` draws C2's MIM array one square short, which
+moves the model's C2 from 22.2 pF to 20.2 pF and its f0 at tt from 973 Hz to 1018 Hz (model bench,
+extracted core), and must fail the f0 row, which it misses at fast (1228 Hz).
+`tests/faults/layout_source_tap.patch` leaves out the contact that takes each source node out of its p-tap
+strip in `layout/core.py`, and must fail LVS.
+
+The model bench (`benches/model.py`) simulates the PTAT, bias and output blocks alone with their ports
+held at the channel's voltages, and the channel with replicas of its translinear devices and AC
+injections into VBP, VLP and VREF. From these it writes the model's parameters at that corner, then runs
+the model and the channel on the same AC sweep.
 
 The design review is in `doc/design_review.rst`, and every design failure met on the way, with its
 cause and fix, is in `doc/notes/`. The f0 analysis and its three attempts are in
