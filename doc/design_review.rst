@@ -80,9 +80,9 @@ figure is wrong, *hides* means a failure could pass unseen.
    * - R8
      - A model with the resistor's temperature coefficient disagrees with transistors that lack it.
      - blocks model agreement
-     - The model will take I_O from the PTAT block simulation at each corner; the coefficient stays a
-       separate parameter.
-     - not built yet: the model and its bench are pending.
+     - The model bench takes I_O from the PTAT block at each corner with the resistor at temp_c, through
+       the bias block (finding M17).
+     - model bench, row ``model_f0`` at every corner.
    * - R9
      - The f0 rows were given up on an all-MIM C; the MIM and resistor corners alone move f0 by
        -22 % and +32 %.
@@ -183,8 +183,9 @@ figure is wrong, *hides* means a failure could pass unseen.
        937 Hz against 974 Hz, C at 100 kHz).
      - blocks model_f0
      - The model bench takes each integrator's gains and C near f0 from the admittance of VBP, VLP and
-       VREF at the channel's f0 (findings M1 to M8). Its f0 reads 0.12 % off at tt, 0.11 % at slow and
-       0.07 % at fast (model bench, extracted core); the attempts are in the note on the model.
+       VREF at the channel's f0 (findings M1 to M8). Its f0 reads 0.12 % off at tt, 0.13 % at slow and
+       0.10 % at fast (model bench, model against extracted core); the attempts are in the note on the
+       model.
      - row ``model_f0`` (model bench) at every corner.
    * - R14
      - ``--at temp=`` moves only the simulator's temperature, so temp_c and the resistor's coefficient

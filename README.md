@@ -50,7 +50,7 @@ the channel on the same AC sweep.
 | loop_stability | at least 45 deg | 67.3 | 69.4 | 64.9 | loop | met |
 | function_tt | -2 to 2 dB | 0.38 |  |  | function | met |
 | function | -6 to 3 dB | 0.38 | -1.88 | -1.25 | function | met |
-| model_f0 | at most 3 % |  |  |  | model | not built, pending |
+| model_f0 | at most 3 % | 0.12 | 0.13 | 0.10 | model | met |
 | startup_states | at most 5 ms, every sample | 2.45 (worst of 30) |  |  | startup, 30 samples | met |
 | startup_states_corners | at most 5 ms | 1.19 | 2.77 | 0.91 | startup | met |
 | resistor_coefficient | at most 1 % | 0.0001 | 0.0012 | 0.0021 | ptat_block | met |
@@ -92,7 +92,9 @@ The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, OpenVAF for the
 Python 3.11 with numpy, scipy and matplotlib, KLayout's Python module (klayout.db) for the layout
 script, Magic and Netgen for the extraction and LVS, and `signoff`, the sign-off command that judges every row of the specification at each corner and the
 drawn core's DRC and LVS. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is listed in `signoff/pending`, with its reason.
+everything that failed is listed in `signoff/pending`, with its reason. The last runs of both
+configurations ended SIGNOFF PASS; the stretch DR row, which gates nothing, is printed as missed at slow
+and stands in `signoff/pending`.
 
 ```
 make setup      # the Python packages that the benches, tests and plots import

@@ -30,8 +30,9 @@ off. The design review, finding R13, recorded 4.2 % for the earlier core.
 4. After the review of the equations (findings M1 to M17 in the design review): VREF became a node of
    the model with its diode, gate load and coupling to the source nodes, the follower's tracking acts
    only on its own node's state, each E cell's gain comes from the three-node admittance and the input
-   cell's from the states' response at 10 Hz, and the E+ cells carry their Early effect. Model bench,
-   extracted core: 0.12 % at tt (973.1 Hz against 974.3 Hz), 0.11 % at slow, 0.07 % at fast. Q agrees
+   cell's from the states' response at 10 Hz, and the E+ cells carry their Early effect. Model bench in
+   the last sign-off run, model against extracted core: 0.12 % at tt (973.1 Hz against 974.3 Hz),
+   0.13 % at slow (817.1 Hz against 818.2 Hz) and 0.10 % at fast (1177.1 Hz against 1178.3 Hz). Q agrees
    within 0.3 % at every corner.
 
 ## Modulation-index sweep
