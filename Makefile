@@ -13,15 +13,15 @@ setup:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 
 # every bench once at the typical corner, no mismatch samples
-sim:
+sim: layout model
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out build/sim/$$bench || exit 1; done
 
 # the block benches, whose figures no row judges, at the typical corner
-blocks:
+blocks: layout model
 	for bench in $(BLOCKS); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out build/sim/$$bench || exit 1; done
 
 # every bench at the crossings of crossings/crossings.toml, outside CI; a bench that fails is listed, not fatal
-crossings:
+crossings: layout model
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(BENCHES) $(BLOCKS); do echo $$corner $$bench; done; done | \
 	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim crossings/crossings.toml $$1 --corner $$0 --samples 0 \
@@ -78,8 +78,9 @@ plots: picture model
 
 .PHONY: sweep
 
-# the model's modulation-index sweep at each corner, beside the transistor channel at m = 0.5
-sweep: model
+# the model's modulation-index sweep at each corner, beside the transistor channel at m = 0.5, and the
+# model at tt without each of its terms
+sweep: layout model
 	signoff sim $(CONFIG) model --corner tt,slow,fast --samples 0 -j 3 --out build/sweep/model
 	signoff sim $(CONFIG) thd --corner tt,slow,fast --samples 0 -j 3 --out build/sweep/thd
-	$(PYTHON) model/sweep.py build/sweep model/sweep.csv
+	$(PYTHON) model/sweep.py build/sweep model/sweep.csv model/terms.csv

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from spilda import ac, bench
-from spilda.model import (integrator_parameters, model_card, node_admittance, pole_frequency, relative_slope,
-                          slope_factor)
+from spilda.model import (gate_share, hp_mirror_gain, input_capacitance, integrator_parameters, model_card,
+                          node_admittance, output_early, pole_frequency, relative_slope, slope_factor)
 from spilda.oppoint import read_branch_currents, thermal_voltage
 from spilda.waves import read_figures, read_table
 
@@ -121,7 +121,7 @@ def run(name, deck):
 
 
 def current(currents, source, sign=-1):
-    """Current that a source takes from the circuit (sign -1) or gives it (sign 1), which must be positive.
+    """Current that a source gives the circuit (sign -1) or takes from it (sign 1), which must be positive.
 
     A replica's drain copy and a port held at a sink give current; a port held at a pfet copy takes it.
     """
@@ -208,26 +208,24 @@ parameters.update(integrator_parameters(y, follow, omega, ve, i_o, parameters["d
                                         early_e, response))
 
 # gate share and the gate's voltage coefficient, from one node's arrays
-caps = read_figures(folder / "capacitors.txt", names=["c_gate", "c_mim", "c_gate_up", "c_gate_down"])
-gate_share = caps["c_gate"] / (caps["c_gate"] + caps["c_mim"])
-gate_slope = (caps["c_gate_up"] - caps["c_gate_down"]) / (2 * GATE_STEP) / caps["c_gate"]
+capacitors = read_figures(folder / "capacitors.txt", names=["c_gate", "c_mim", "c_gate_up", "c_gate_down"])
+share, slope = gate_share(*capacitors.values(), GATE_STEP)
 
 # OUTPUTS
 # HP's source mirror gain from the HP output's DC part; the expanders' conductance from the raised copy
 outputs = {name: current(currents, f"v.xh.v{name}") for name in ("bp", "lp", "hp")}
-mirror_hp = (parameters["input_dc"] * i_o + 2 * parameters["reference"] * i_o - outputs["hp"]) / (
-    outputs["lp"] + outputs["bp"])
-gate = {name: voltages[f"xdut.{name}"] - voltages["xdut.vref"] for name in ("vin", "vbp", "vlp")}
-early = np.mean([(current(blocks, f"v{name}h") / current(blocks, f"v{name}") - 1) / 0.1
+mirror_hp = hp_mirror_gain(parameters["input_dc"] * i_o, parameters["reference"] * i_o, outputs["hp"],
+                           outputs["lp"], outputs["bp"])
+early = np.mean([output_early(current(blocks, f"v{name}"), current(blocks, f"v{name}h"), 0.1)
                  for name in ("bp", "lp")])
+gate = {name: voltages[f"xdut.{name}"] - voltages["xdut.vref"] for name in ("vin", "vbp", "vlp")}
 
 # INPUT NODE
 # the log device's current follows the input through the input loop; its pole gives the input capacitance
-pole = pole_frequency(freq, table["i(elog)"])
-c_in = parameters["input_dc"] * i_o / (2 * math.pi * pole * n_log * u_t)
+c_in = input_capacitance(pole_frequency(freq, table["i(elog)"]), parameters["input_dc"] * i_o, n_log, u_t)
 
 parameters.update(n=n_e, early_e=early_e, n_log=n_log, n_out=n_out, vg0=gate["vin"], dv1=gate["vbp"],
-                  dv2=gate["vlp"], gate_share=gate_share, gate_slope=gate_slope, cin=c_in, mirror_hp=mirror_hp,
+                  dv2=gate["vlp"], gate_share=share, gate_slope=slope, cin=c_in, mirror_hp=mirror_hp,
                   early=early, vin_dc=voltages["iin"],
                   vout_dc=np.mean([voltages[name] for name in ("obp", "olp", "ohp")]))
 (folder / "channel_model.spice").write_text(model_card("channel", parameters))
@@ -253,6 +251,14 @@ bench.emit("model_f0_hz", model["f0_hz"])
 bench.emit("channel_q", channel["q"])
 bench.emit("model_q", model["q"])
 bench.emit("f0_error_pct", 100 * abs(model["f0_hz"] / channel["f0_hz"] - 1))
+
+# where the two part: HP a decade either side of f0
+for name, response, outputs_of in (("model", sweep, "i(v{})"), ("channel", table, "i(v.xh.v{})")):
+    band = ac.bandpass(freq, -response[outputs_of.format("bp")])
+    shape = ac.filter_checks(freq, *(-response[outputs_of.format(output)] for output in ("lp", "bp", "hp")),
+                             band["f0_hz"], band["q"])
+    bench.emit(f"{name}_hp_low_db", shape["hp_low_db"])
+    bench.emit(f"{name}_hp_high_db", shape["hp_high_db"])
 
 # for the modulation-index sweep
 summary = {"temp": temp, "ip": i_p, "model_f0_hz": model["f0_hz"], "channel_f0_hz": channel["f0_hz"],

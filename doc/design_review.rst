@@ -6,8 +6,9 @@ has its failing case, its severity, the fix taken into the architecture (or the 
 or run that covers it. Findings S1 and S2 come from a second reading of the architecture and the specification, S3 to S8 from
 running the first cut, R12 to R16 from a review of the plan for the corners, the layout and the model, and
 S9 to S14 from a review of the proposed changes for f0 over the corners, made by a reader with no part in
-them, and M1 to M17 from a reading of the model's draft equations against the core's netlist by another
-such reader, who checked the f0 figures at tt on the schematic core.
+them, and M1 to M17 from a comparison of the model's draft equations with the core's netlist, made before
+the model was built. The figures of M1 to M17 come from operating-point and AC decks of the channel at
+tt on the schematic core, unless a row names another run.
 No limit of the specification was eased for any of them.
 
 Severity: *blocks* means a binding row fails without the fix, *degrades* means a row loses margin or a
@@ -263,7 +264,7 @@ figure is wrong, *hides* means a failure could pass unseen.
      - lag1 and lag2 in the model, from the imaginary parts of the admittance from VREF into node 1 and
        from node 1 into node 2 (2.7 us and 2.9 us at tt, extracted core). The lag shortens as the
        mirror's current rises.
-     - model bench (model_q against channel_q).
+     - model bench; model_q and channel_q are printed, not judged.
    * - M3
      - The E units' Early voltage is only about 4 V and their drains sit at different voltages, so the E
        cells carry 0.3 % to 0.9 % less than I_O and the integrators' gains fall 1 % below I_O/(n U_T).
@@ -320,12 +321,16 @@ figure is wrong, *hides* means a failure could pass unseen.
        where the model has one pole on the log device's gate.
      - degrades the model's THD and HP above f0
      - None yet. The model keeps one pole (cin) from the log device's measured response; its HP at
-       10 f0 reads 0.2 dB against 1.1 dB on the transistors, as stated in the note on the model.
-     - sweep CSV and the note on the model.
+       10 f0 reads 0.18 dB against 1.10 dB on the transistors (model bench, tt, model against extracted
+       core), as the note on the model states.
+     - model bench (model_hp_high_db and channel_hp_high_db, printed, not judged).
    * - M12
-     - The native gate capacitance rises about 3.4 pF/V with the state, which adds about 0.1 % of THD.
+     - The native gate capacitance rises about 3.4 pF/V with the state, which the draft left out of the
+       model's distortion.
      - degrades the model's THD
-     - gate_share and gate_slope in the model, from one array's C-V at the state's voltage.
+     - gate_share and gate_slope in the model, from one array's C-V at the state's voltage. In the
+       model the term lowers BP's THD at m = 0.5 from 0.55 % to 0.44 %, against other terms of opposite
+       phase (``make sweep``, the terms CSV, tt).
      - model bench.
    * - M13
      - One exponent stood for two ratios: the log device runs at about 1.3 nA a unit and the reference
@@ -335,8 +340,9 @@ figure is wrong, *hides* means a failure could pass unseen.
        is not modelled.
      - model bench.
    * - M14
-     - The HP source mirror has a pole near 59 kHz and no cascode, so HP reads about 0.85 % high and
-       1 deg late at f0, with 1.5 nS of output conductance.
+     - The HP source mirror has no cascode and a pole estimated near 59 kHz from its diode node (the
+       cell's comment puts it near 100 kHz), so HP reads about 0.85 % high and 1 deg late at f0, with
+       1.5 nS of output conductance.
      - none on f0
      - mirror_hp is a DC gain only; the pole is left out and stated.
      - sweep CSV (HP amplitude).

@@ -1,10 +1,3 @@
-"""Modulation-index sweep of the Verilog-A model at each corner, with the transistor channel at m = 0.5.
-
-usage: sweep.py RUNS OUTPUT.csv
-
-RUNS holds the model bench's runs (model/) and the thd bench's runs (thd/) at each corner, as
-`make sweep` leaves them.
-"""
 import csv
 import json
 import re
@@ -15,13 +8,35 @@ from pathlib import Path
 from spilda.spectrum import harmonics
 from spilda.waves import read_figures, read_table
 
+USAGE = """usage: sweep.py RUNS SWEEP.csv TERMS.csv
+
+RUNS holds the model bench's runs (model/) and the thd bench's runs (thd/) at each corner, as `make sweep`
+leaves them. SWEEP.csv gets the model's modulation-index sweep beside the transistors at m = 0.5, and
+TERMS.csv the model at tt and m = 0.5 with one term at a time taken out."""
+
 CORNERS = ("tt", "slow", "fast")
 MODULATION = (0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
-COLUMNS = ("corner", "netlist", "modulation", "thd_pct", "bp_na", "lp_na", "hp_na", "status")
+FIGURES = ("thd_pct", "h2_pct", "h3_pct", "bp_na", "lp_na", "hp_na")
+COLUMNS = ("corner", "netlist", "modulation") + FIGURES + ("status",)
 OSDI = Path("build/model/spilda.osdi")
+EXTRACTED_MARK = "* core, extracted by Magic"
+
+# each term of the model and the values that take it out
+TERMS = {
+    "none": {},
+    "c12": {"c12": 0},
+    "c_ref": {"c_ref1": 0, "c_ref2": 0},
+    "tracking": {"tracking1": 1, "tracking2": 1},
+    "early_e": {"early_e": 0},
+    "gate_slope": {"gate_slope": 0},
+    "lag": {"lag1": 0, "lag2": 0},
+    "cin": {"cin": 1e-16},
+    "g": {"g1": 0, "g2": 0},
+    "n_tu": {"n_log": "n", "n_out": "n"},
+}
 
 # one tone at the model's own f0, 24 periods, the last 8 analysed as the thd bench does
-DECK = """Spilda model, modulation index {modulation}
+DECK = """Spilda model, {title}
 .control
 pre_osdi {osdi}
 .endc
@@ -53,23 +68,37 @@ def run_folder(runs, corner, bench):
 
 
 def tone_figures(time, outputs, tone):
-    """THD of BP and the fundamental of each output, in nA, from the sink currents."""
+    """BP's THD, second and third harmonics and every output's fundamental (nA), from the sink currents."""
     figures = {}
     for name, current in outputs.items():
         result = harmonics(time, -current, tone, cycles=8)
-        figures[f"{name}_na"] = result["amplitudes"][0] * 1e9
+        amplitudes = result["amplitudes"]
+        figures[f"{name}_na"] = amplitudes[0] * 1e9
         if name == "bp":
-            figures["thd_pct"] = result["thd_pct"]
+            figures.update(thd_pct=result["thd_pct"], h2_pct=100 * amplitudes[1] / amplitudes[0],
+                           h3_pct=100 * amplitudes[2] / amplitudes[0])
     return figures
 
 
-def model_row(folder, work, corner, modulation):
+def with_terms(card, changes):
+    """The model card with the named parameters set, a value or another parameter's name."""
+    values = dict(re.findall(r"^\+ (\w+)=(\S+)$", card, flags=re.MULTILINE))
+    for name, value in changes.items():
+        if name not in values:
+            raise KeyError(f"the model card has no {name}")
+        card = re.sub(rf"^\+ {name}=\S+$", f"+ {name}={values.get(value, value)}", card, flags=re.MULTILINE)
+    return card
+
+
+def model_row(folder, work, name, modulation, changes=None):
+    """One tone through the model of a model bench's run; RuntimeError when ngspice stops."""
     summary = json.loads((folder / "model.json").read_text())
     tone = summary["model_f0_hz"]
-    name = f"{corner}_{modulation:g}"
-    deck = DECK.format(modulation=modulation, osdi=OSDI.resolve(), card=(folder / "channel_model.spice").resolve(),
-                       temp=summary["temp"], amplitude=modulation * summary["ip"], tone=tone,
-                       step=1 / tone / 400, stop=24 / tone, name=name, **summary["outputs"])
+    card = work / f"{name}.model"
+    card.write_text(with_terms((folder / "channel_model.spice").read_text(), changes or {}))
+    deck = DECK.format(title=name, osdi=OSDI.resolve(), card=card.resolve(), temp=summary["temp"],
+                       amplitude=modulation * summary["ip"], tone=tone, step=1 / tone / 400, stop=24 / tone,
+                       name=name, **summary["outputs"])
     (work / f"{name}.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -83,38 +112,56 @@ def model_row(folder, work, corner, modulation):
 
 
 def transistor_row(folder):
+    """The thd bench's tone at m = 0.5, which must have run on the extracted core."""
+    if EXTRACTED_MARK not in (folder / "cells.spice").read_text():
+        raise ValueError(f"{folder} did not simulate the extracted core")
     tone = read_figures(folder / "tone.txt", names=["tone_hz"])["tone_hz"]
     table = read_table(folder / "thd.txt")
     return tone_figures(table["time"], {key: table[f"i(v.xh.v{key})"] for key in ("bp", "lp", "hp")}, tone)
 
 
-def main(runs, output):
+def write(path, columns, rows, what):
+    with open(path, "w", newline="") as stream:
+        stream.write(f"# generated by model/sweep.py (make sweep); {what}\n")
+        writer = csv.DictWriter(stream, fieldnames=columns)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: (f"{row[key]:.4g}" if isinstance(row.get(key), float) else row.get(key, ""))
+                             for key in columns})
+
+
+def main(runs, sweep, terms):
+    work = runs / "sweep"
+    work.mkdir(parents=True, exist_ok=True)
+
     rows = []
     for corner in CORNERS:
         model = run_folder(runs, corner, "model")
-        work = runs / "sweep"
-        work.mkdir(parents=True, exist_ok=True)
         for modulation in MODULATION:
             row = {"corner": corner, "netlist": "model", "modulation": modulation}
             try:
-                row.update(model_row(model, work, corner, modulation), status="ok")
-            except (RuntimeError, ValueError, KeyError) as error:
+                row.update(model_row(model, work, f"{corner}_{modulation:g}", modulation), status="ok")
+            except RuntimeError as error:
                 row["status"] = str(error).replace(",", ";")
             rows.append(row)
         row = {"corner": corner, "netlist": "extracted", "modulation": 0.5}
         row.update(transistor_row(run_folder(runs, corner, "thd")), status="ok")
         rows.append(row)
+    write(sweep, COLUMNS, rows, "BP THD and harmonics and the output fundamentals at f0")
 
-    with open(output, "w", newline="") as stream:
-        stream.write("# generated by model/sweep.py (make sweep); BP THD and output fundamentals at f0\n")
-        writer = csv.DictWriter(stream, fieldnames=COLUMNS)
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({key: (f"{value:.4g}" if isinstance(value, float) else value)
-                             for key, value in ((key, row.get(key, "")) for key in COLUMNS)})
+    rows = []
+    for term, changes in TERMS.items():
+        row = {"term": term}
+        try:
+            row.update(model_row(run_folder(runs, "tt", "model"), work, f"without_{term}", 0.5, changes),
+                       status="ok")
+        except RuntimeError as error:
+            row["status"] = str(error).replace(",", ";")
+        rows.append(row)
+    write(terms, ("term",) + FIGURES + ("status",), rows, "the model at tt and m = 0.5 without each term")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit(__doc__)
-    main(Path(sys.argv[1]), Path(sys.argv[2]))
+    if len(sys.argv) != 4:
+        sys.exit(USAGE)
+    main(Path(sys.argv[1]), Path(sys.argv[2]), Path(sys.argv[3]))

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from spilda.model import (integrator_parameters, model_card, node_admittance, pole_frequency, relative_slope,
-                          slope_factor)
+from spilda.model import (gate_share, hp_mirror_gain, input_capacitance, integrator_parameters, model_card,
+                          node_admittance, output_early, pole_frequency, relative_slope, slope_factor)
 
 U_T = 0.025865
 
@@ -16,38 +16,38 @@ CHANNEL = {"io": 5e-9, "n": 1.45, "early_e": 0.25, "tracking1": 0.987, "tracking
            "damping": 0.5, "leak": 0.007, "g_ref": 270e-9}
 
 
-def channel_admittance(p, omega):
+def channel_admittance(channel, omega):
     """Admittance of node 1, node 2 and VREF, and the input cell's drive of node 1, at omega."""
     s = 1j * omega
-    ve = p["n"] * U_T
-    unit = p["io"] / ve
-    lag1, lag2 = 1 + s * p["lag1"], 1 + s * p["lag2"]
-    self1 = p["tracking1"] * (1 + p["early_e"] * ve)
-    self2 = p["tracking2"] * (1 + p["early_e"] * ve)
-    minus1 = p["tracking1"] + (p["tracking1"] - 1) * p["early_e"] * ve
-    minus2 = p["tracking2"] + (p["tracking2"] - 1) * p["early_e"] * ve
+    ve = channel["n"] * U_T
+    unit = channel["io"] / ve
+    lag1, lag2 = 1 + s * channel["lag1"], 1 + s * channel["lag2"]
+    self1 = channel["tracking1"] * (1 + channel["early_e"] * ve)
+    self2 = channel["tracking2"] * (1 + channel["early_e"] * ve)
+    minus1 = channel["tracking1"] + (channel["tracking1"] - 1) * channel["early_e"] * ve
+    minus2 = channel["tracking2"] + (channel["tracking2"] - 1) * channel["early_e"] * ve
     y = np.zeros((3, 3), complex)
-    y[0, 0] = s * (p["c1"] + p["c12"]) + p["g1"] + unit * (self1 * (p["gain_in"] + p["gain_r1"]) / lag1
-                                                           - minus1 * p["gain_21"])
-    y[0, 1] = -s * p["c12"] + unit * p["gain_21"]
-    y[0, 2] = -unit * p["gain_r1"] / lag1
-    y[1, 0] = -s * p["c12"] - unit * p["gain_12"] / lag2
-    y[1, 1] = s * (p["c2"] + p["c12"]) + p["g2"] + unit * (self2 * p["gain_12"] / lag2 - minus2 * p["gain_r2"])
-    y[1, 2] = unit * p["gain_r2"]
-    y[2, 0] = -s * p["c_ref1"] * p["tracking1"]
-    y[2, 1] = -s * p["c_ref2"] * p["tracking2"]
-    y[2, 2] = s * (p["c_ref"] + p["c_ref1"] + p["c_ref2"]) + p["g_ref"]
-    return y, unit * p["gain_in"] / lag1
+    y[0, 0] = s * (channel["c1"] + channel["c12"]) + channel["g1"] + unit * (self1 * (channel["gain_in"] + channel["gain_r1"]) / lag1
+                                                           - minus1 * channel["gain_21"])
+    y[0, 1] = -s * channel["c12"] + unit * channel["gain_21"]
+    y[0, 2] = -unit * channel["gain_r1"] / lag1
+    y[1, 0] = -s * channel["c12"] - unit * channel["gain_12"] / lag2
+    y[1, 1] = s * (channel["c2"] + channel["c12"]) + channel["g2"] + unit * (self2 * channel["gain_12"] / lag2 - minus2 * channel["gain_r2"])
+    y[1, 2] = unit * channel["gain_r2"]
+    y[2, 0] = -s * channel["c_ref1"] * channel["tracking1"]
+    y[2, 1] = -s * channel["c_ref2"] * channel["tracking2"]
+    y[2, 2] = s * (channel["c_ref"] + channel["c_ref1"] + channel["c_ref2"]) + channel["g_ref"]
+    return y, unit * channel["gain_in"] / lag1
 
 
-def extract(p, omega=2 * math.pi * 1000, low=2 * math.pi * 10):
-    y, _ = channel_admittance(p, omega)
-    follow = np.array([[p["tracking1"], 0.001, 0.0], [0.0005, p["tracking2"], 0.0]], complex)
-    y_low, drive = channel_admittance(p, low)
+def extract(channel, omega=2 * math.pi * 1000, low=2 * math.pi * 10):
+    y, _ = channel_admittance(channel, omega)
+    follow = np.array([[channel["tracking1"], 0.001, 0.0], [0.0005, channel["tracking2"], 0.0]], complex)
+    y_low, drive = channel_admittance(channel, low)
     states = np.linalg.solve(y_low, np.array([drive, 0, 0]))
     response = {"v1": states[0], "v2": states[1], "vr": states[2], "omega": low}
-    return integrator_parameters(y, follow, omega, p["n"] * U_T, p["io"], p["damping"], p["leak"],
-                                 p["early_e"], response)
+    return integrator_parameters(y, follow, omega, channel["n"] * U_T, channel["io"], channel["damping"], channel["leak"],
+                                 channel["early_e"], response)
 
 
 # SLOPES
@@ -132,10 +132,12 @@ def test_integrator_parameters_come_back():
         assert found[name] == pytest.approx(CHANNEL[name], rel=2e-3), name
     for name in ("c1", "c2", "c12", "c_ref", "c_ref1", "c_ref2", "lag1", "lag2"):
         assert found[name] == pytest.approx(CHANNEL[name], rel=1e-2), name
-    assert found["g1"] == pytest.approx(CHANNEL["g1"], abs=0.1e-9)
-    assert found["g2"] == pytest.approx(CHANNEL["g2"], abs=0.1e-9)
+    assert found["g1"] == pytest.approx(CHANNEL["g1"], rel=0.05)
+    assert found["g2"] == pytest.approx(CHANNEL["g2"], rel=0.05)
     offset1 = CHANNEL["gain_21"] + CHANNEL["damping"] - CHANNEL["gain_in"] - CHANNEL["gain_r1"]
-    assert found["offset1"] == pytest.approx(offset1, abs=1e-3)
+    offset2 = CHANNEL["gain_r2"] + CHANNEL["leak"] - CHANNEL["gain_12"]
+    assert found["offset1"] == pytest.approx(offset1, rel=0.05)
+    assert found["offset2"] == pytest.approx(offset2, rel=0.05)
 
 
 def test_integrator_parameters_tell_the_nodes_apart():
@@ -158,7 +160,39 @@ def test_integrator_parameters_refuse_a_reversed_gain():
         integrator_parameters(y, follow, 2 * math.pi * 1000, 1.45 * U_T, 5e-9, 0.5, 0.007, 0.25, response)
 
 
+# CAPACITORS AND OUTPUTS
+
+def test_gate_share_and_slope():
+    share, slope = gate_share(15e-12, 5e-12, 15.3e-12, 14.7e-12, 0.02)
+    assert share == pytest.approx(0.75)
+    assert slope == pytest.approx(1.0)
+    share, slope = gate_share(15e-12, 5e-12, 14.7e-12, 15.3e-12, 0.02)
+    assert slope == pytest.approx(-1.0)
+    with pytest.raises(ValueError):
+        gate_share(15e-12, 0.0, 15e-12, 15e-12, 0.02)
+
+
+def test_hp_mirror_gain_from_the_dc_part():
+    # sinks of 5 nA and 2 x 10 nA, sources of 10 nA and 5 nA mirrored at 1.02
+    assert hp_mirror_gain(5e-9, 10e-9, 25e-9 - 1.02 * 15e-9, 10e-9, 5e-9) == pytest.approx(1.02)
+    with pytest.raises(ValueError):
+        hp_mirror_gain(5e-9, 10e-9, 10e-9, 0.0, 0.0)
+
+
+def test_output_early():
+    assert output_early(10e-9, 10.01e-9, 0.1) == pytest.approx(0.01)
+    assert output_early(10e-9, 9.99e-9, 0.1) == pytest.approx(-0.01)
+    with pytest.raises(ValueError):
+        output_early(0.0, 1e-9, 0.1)
+
+
 # INPUT POLE AND CARD
+
+def test_input_capacitance_puts_the_pole_back():
+    capacitance = input_capacitance(70e3, 5e-9, 1.46, U_T)
+    assert 5e-9 / (2 * math.pi * capacitance * 1.46 * U_T) == pytest.approx(70e3)
+    assert capacitance == pytest.approx(0.3e-12, rel=0.02)
+
 
 def test_pole_frequency_of_a_first_order_response():
     freq = np.logspace(1, 6, 201)

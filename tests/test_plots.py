@@ -58,40 +58,40 @@ def test_sweep_case_reads_with_its_failed_rows():
 
 
 @pytest.mark.parametrize("line, message", [
-    ("tt,model,0.5,0.2x,2.5,5,5,ok", "thd_pct is '0.2x'"),
-    ("tt,model,0.5,0.2,2.5,5,ok", "7 fields"),
-    ("tt,model,0.5,0.2,2.5,5,5,ok,extra", "9 fields"),
-    ("tt,model,0.5,,2.5,5,5,ok", "thd_pct is ''"),
-    ("tt,model,half,0.2,2.5,5,5,ok", "modulation"),
-    ("tt,model,1.5,0.2,2.5,5,5,ok", "outside 0 to 1"),
-    ("tt,schematic,0.5,0.2,2.5,5,5,ok", "netlist"),
-    ("typical,model,0.5,0.2,2.5,5,5,ok", "corner"),
-    ("tt,model,0.5,0.2,2.5,5,5,", "no status"),
-    ("tt,model,0.5,nan,2.5,5,5,ok", "thd_pct"),
+    ("tt,model,0.5,0.2x,0.1,0.05,2.5,5,5,ok", "thd_pct is '0.2x'"),
+    ("tt,model,0.5,0.2,0.1,0.05,2.5,5,ok", "9 fields"),
+    ("tt,model,0.5,0.2,0.1,0.05,2.5,5,5,ok,extra", "11 fields"),
+    ("tt,model,0.5,,0.1,0.05,2.5,5,5,ok", "thd_pct is ''"),
+    ("tt,model,half,0.2,0.1,0.05,2.5,5,5,ok", "modulation"),
+    ("tt,model,1.5,0.2,0.1,0.05,2.5,5,5,ok", "outside 0 to 1"),
+    ("tt,schematic,0.5,0.2,0.1,0.05,2.5,5,5,ok", "netlist"),
+    ("typical,model,0.5,0.2,0.1,0.05,2.5,5,5,ok", "corner"),
+    ("tt,model,0.5,0.2,0.1,0.05,2.5,5,5,", "no status"),
+    ("tt,model,0.5,nan,0.1,0.05,2.5,5,5,ok", "thd_pct"),
 ])
 def test_sweep_rejects_a_garbled_row(tmp_path, line, message):
-    path = sweep_file(tmp_path, [HEADER, "tt,model,0.4,0.1,2,4,4,ok", line])
+    path = sweep_file(tmp_path, [HEADER, "tt,model,0.4,0.1,0.1,0.05,2,4,4,ok", line])
     with pytest.raises(ValueError, match=message) as error:
         plots.read_sweep(path)
     assert f"{path}:3" in str(error.value)
 
 
 def test_sweep_skips_comment_lines_and_keeps_line_numbers(tmp_path):
-    path = sweep_file(tmp_path, ["# made by the sweep", HEADER, "tt,model,0.4,0.1,2,4,4,ok", "# note",
-                                 "tt,model,0.5,bad,2.5,5,5,ok"])
+    path = sweep_file(tmp_path, ["# made by the sweep", HEADER, "tt,model,0.4,0.1,0.1,0.05,2,4,4,ok", "# note",
+                                 "tt,model,0.5,bad,0.1,0.05,2.5,5,5,ok"])
     with pytest.raises(ValueError, match=f"{path}:5: thd_pct"):
         plots.read_sweep(path)
 
 
 def test_sweep_rejects_a_missing_column(tmp_path):
     header = HEADER.replace(",hp_na", "")
-    path = sweep_file(tmp_path, [header, "tt,model,0.5,0.2,2.5,5,ok"])
+    path = sweep_file(tmp_path, [header, "tt,model,0.5,0.2,0.1,0.05,2.5,5,ok"])
     with pytest.raises(ValueError, match="missing hp_na"):
         plots.read_sweep(path)
 
 
 def test_sweep_rejects_a_row_given_twice(tmp_path):
-    row = "tt,model,0.5,0.2,2.5,5,5,ok"
+    row = "tt,model,0.5,0.2,0.1,0.05,2.5,5,5,ok"
     with pytest.raises(ValueError, match="twice"):
         plots.read_sweep(sweep_file(tmp_path, [HEADER, row, row]))
 

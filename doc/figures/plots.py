@@ -21,8 +21,9 @@ GENERATOR = "doc/figures/plots.py"
 CORNERS = ("tt", "slow", "fast")
 OUTPUTS = ("bp", "lp", "hp")
 NETLISTS = ("model", "extracted")
-SWEEP_COLUMNS = ("corner", "netlist", "modulation", "thd_pct", "bp_na", "lp_na", "hp_na", "status")
-SWEEP_FIGURES = ("thd_pct", "bp_na", "lp_na", "hp_na")
+SWEEP_COLUMNS = ("corner", "netlist", "modulation", "thd_pct", "h2_pct", "h3_pct", "bp_na", "lp_na", "hp_na",
+                 "status")
+SWEEP_FIGURES = ("thd_pct", "h2_pct", "h3_pct", "bp_na", "lp_na", "hp_na")
 SPEC_MODULATION = 0.5
 THD_LIMIT_PCT = 1.0
 F0_LIMITS_HZ = (800.0, 1200.0)

@@ -102,6 +102,39 @@ def integrator_parameters(y, follow, omega, ve, i_o, damping, leak, early_e, res
     }
 
 
+def gate_share(c_gate, c_mim, c_gate_up, c_gate_down, step):
+    """The native gate's share of a node's arrays, and its capacitance's relative change per volt.
+
+    c_gate_up and c_gate_down are the gate's capacitance `step` volts above and below the state.
+    """
+    if not (c_gate > 0 and c_mim > 0):
+        raise ValueError(f"capacitances of {c_gate:.4g} F and {c_mim:.4g} F")
+    return c_gate / (c_gate + c_mim), (c_gate_up - c_gate_down) / (2 * step * c_gate)
+
+
+def hp_mirror_gain(log, reference, hp, lp, bp):
+    """Gain of the HP output's source mirror, from its DC part.
+
+    The HP output sinks the input expander's current (the log device's, `log`) and two reference
+    expanders' (2 `reference`), less the mirrored LP and BP expanders' currents.
+    """
+    if not lp + bp > 0:
+        raise ValueError("the LP and BP expanders carry no current")
+    return (log + 2 * reference - hp) / (lp + bp)
+
+
+def output_early(current, raised, step):
+    """An output's relative change of current per volt, from its current at the pin and `step` volts higher."""
+    if not current > 0:
+        raise ValueError(f"the output carries {current:.4g} A")
+    return (raised / current - 1) / step
+
+
+def input_capacitance(pole_hz, current, n_log, u_t):
+    """Capacitance on the log device's gate that puts its pole at `pole_hz` at `current`."""
+    return current / (2 * math.pi * pole_hz * n_log * u_t)
+
+
 def pole_frequency(freq, response):
     """Frequency at which |response| has fallen to 1/sqrt(2) of its first value, log-interpolated."""
     ratio = np.abs(np.asarray(response) / response[0])

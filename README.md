@@ -11,7 +11,7 @@ of 100 I_O whose DC reading predicts f0.
 The circuit is hand-written SPICE in `cells/`, one block a file. The testbenches are plain ngspice
 decks in `benches/`, and the measurements are the Python package in `python/spilda/`. A Verilog-A model
 of the state equations, `model/spilda.va`, takes its parameters from block simulations at each corner
-and carries the modulation-index sweep. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+and carries the modulation-index sweep. The [datasheet](doc/datasheet.rst) describes the channel for the designer who places it.
 
 ```
              TEST_EN              ITEST (100 x I_O)
@@ -54,6 +54,7 @@ the channel on the same AC sweep.
 | startup_states | at most 5 ms, every sample | 2.45 (worst of 30) |  |  | startup, 30 samples | met |
 | startup_states_corners | at most 5 ms | 1.19 | 2.77 | 0.91 | startup | met |
 | resistor_coefficient | at most 1 % | 0.0001 | 0.0012 | 0.0021 | ptat_block | met |
+| model_f0_band | 800 to 1200 Hz | 973 | 817 | 1177 | model | met |
 | lp_low | -1.5 to 1.5 dB | -0.18 | -0.17 | -0.22 | ac | met |
 | hp_high | -1.5 to 1.5 dB | 1.10 | 0.96 | 1.27 | ac | met |
 | hp_low | at most -26 dB | -32.3 | -32.5 | -31.1 | ac | met |
@@ -76,10 +77,12 @@ kit's KLayout deck and in Magic's full rules, and its LVS matches (`signoff run 
 - Under mismatch the HP output at f0/10 reads -20.5 dB at worst over 30 samples (-32.3 dB nominal). No
   row holds it.
 - The crossings (ss and ff against the other passive corners and supplies, hot and cold) meet every row;
-  they are recorded in `doc/notes/crossings.md` (`make crossings`, outside CI).
-- The model's THD at m = 0.5 is about twice the transistors' (0.44 % against 0.21 % at tt); its f0 and Q
-  agree within 0.3 %. `model/sweep.csv` holds the sweep (`make sweep`, outside CI), and
-  `doc/notes/model.md` the attempts and what the model leaves out.
+  they are recorded in the [note on the crossings](doc/notes/crossings.md) (`make crossings`, outside CI).
+- The model's f0 agrees with the transistors within 0.13 % and its Q within 0.3 %. Its THD at m = 0.5
+  is about twice the transistors' and mostly second harmonic (0.44 % against 0.21 % at tt, where the
+  transistors' is mostly third). `model/sweep.csv` holds the sweep and `model/terms.csv` the model
+  without each of its terms (`make sweep`, outside CI); the [note on the model](doc/notes/model.md) holds
+  the attempts and what the model leaves out.
 
 Figures of the blocks at tt (`make blocks`, extracted core): C1 = 22.8 pF and C2 = 23.0 pF, 5.8 pF of MIM
 and 14.6 pF of native gate each plus wiring; source nodes at 67 mV; inversion coefficient at most 0.001
@@ -153,9 +156,11 @@ measures each local loop's gain by Tian's method: the followers are cut at the c
 which stay schematic when the core is extracted, and the input loop at its integrator's input gate.
 
 Three planted faults are caught in CI. `tests/faults/damping_ratio.patch` doubles the damping current and
-must fail the Q row. `tests/faults/c2_array_short.patch` draws C2's MIM array one square short, which
-moves the model's C2 from 22.2 pF to 20.2 pF and its f0 at tt from 973 Hz to 1018 Hz (model bench,
-extracted core), and must fail the f0 row, which it misses at fast (1228 Hz).
+must fail the Q row. `tests/faults/c2_array_short.patch` leaves C2's MIM array one square short in the
+schematic and the drawing alike. It has two entries: one must fail the f0 row, which it misses at fast
+(1228 Hz, ac bench, extracted core), and one the project's row model_f0_band, because the model's own f0
+then leaves the band at fast as well. Run by hand on a patched copy, the model bench at tt read C2 of
+20.2 pF against 22.2 pF and a model f0 of 1018 Hz against 973 Hz.
 `tests/faults/layout_source_tap.patch` leaves out the contact that takes each source node out of its p-tap
 strip in `layout/core.py`, and must fail LVS.
 
@@ -164,6 +169,7 @@ held at the channel's voltages, and the channel with replicas of its translinear
 injections into VBP, VLP and VREF. From these it writes the model's parameters at that corner, then runs
 the model and the channel on the same AC sweep.
 
-The design review is in `doc/design_review.rst`, and every design failure met on the way, with its
-cause and fix, is in `doc/notes/`. The f0 analysis and its three attempts are in
-`doc/notes/f0-corners.md`.
+The [design review](doc/design_review.rst) holds the findings on the architecture, the corners and the
+model, and every design failure met on the way, with its cause and fix, is in a note in `doc/notes/`.
+The f0 analysis and its three attempts are in the [note on f0 at the slow and fast
+corners](doc/notes/f0-corners.md).

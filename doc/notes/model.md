@@ -39,23 +39,33 @@ off. The design review, finding R13, recorded 4.2 % for the earlier core.
 
 `make sweep` runs the model bench and the thd bench at each corner and then the model alone from
 m = 0.05 to 1.0 at its own f0, 24 periods a point, the last 8 analysed. `model/sweep.csv` holds the
-result. At m = 0.5 the model's BP and LP amplitudes at f0 lie 1.2 % to 1.9 % above the transistors'
-and HP's 2.4 % to 3.0 % above (model against extracted core, three corners). HP carries its mirror's
-pole and the input loop's peaking, which the model leaves out (findings M11 and M14). THD does not: at m = 0.5 the model gives 0.44 % at tt against 0.21 % on
-the transistors, both mostly second harmonic.
+result, and `model/terms.csv` the model at tt and m = 0.5 with one term at a time taken out.
 
-We looked for the missing term and did not find it:
+At m = 0.5 the model's BP and LP amplitudes at f0 lie 1.2 % to 1.9 % above the transistors' and HP's
+2.4 % to 3.0 % above (model against extracted core, three corners). Distortion differs in kind as well
+as in size. At tt the model gives 0.44 % of THD at the BP output, 0.43 % of it second harmonic and
+0.10 % third, while the transistors give 0.21 %, with 0.09 % second and 0.17 % third harmonic. The
+other corners read alike.
 
-- Taken one at a time out of the model, the capacitance between the states moves BP's second harmonic
-  the most (0.63 % of the 0.44 %).
-- The same capacitance added to the transistors does the same there: 0.6 pF between VBP and VLP
-  (thd bench deck at tt, schematic blocks around the extracted core) raised BP's second harmonic from
-  0.09 % to 0.91 %. The circuit's own 0.41 pF should therefore add about 0.6 %, which means the circuit
-  holds a term of opposite phase that the model lacks.
-- Candidates not in the model: the slope factor's rise with current in the E cells and the expanders
-  (design review, finding M13), the second-order input loop (M11), and the follower's loop dynamics
-  beyond its tracking.
+The model bench also prints HP a decade either side of f0. At 10 f0 the model reads 0.18 dB against
+1.10 dB on the transistors, and at f0/10 it reads -46.8 dB against -32.3 dB (tt). The transistors' HP
+carries the input loop's peaking above f0, its mirror's pole, and a null limited by the slope factors of
+its sinks and sources, none of which the model has (design review, findings M11, M13 and M14).
 
-At m = 1.0 the model stops with a timestep too small at every corner, in the third period. The BP state
-then swings by Q m/K = 1 and reaches zero in the linear domain, so the E+ currents into node 1 grow
-without bound. The transistors were not run there.
+We looked for the missing second-harmonic term and did not find it:
+
+- In `model/terms.csv` the follower's tracking and the capacitance between the states are the two
+  terms that raise BP's second harmonic most. Without them it falls from 0.43 % to 0.17 % and 0.28 %.
+  The E+ mirrors' lag, the TUs' own slope factors, the gate's C-V slope and the E+ cells' Early effect
+  each lower it.
+- A capacitance between the states acts alike in the transistors. With 0.6 pF added between VBP and
+  VLP, the thd bench's deck at tt (schematic blocks around the extracted core) gave a BP second
+  harmonic of 0.91 % against 0.09 % without it. The circuit's own 0.41 pF should therefore add about
+  0.6 %, so the circuit holds a term of opposite phase that the model lacks.
+- Candidates not in the model: the slope factor's rise with current in the E cells and the expanders,
+  the second-order input loop, and the follower's loop dynamics beyond its tracking.
+
+At m = 1.0 the model stops with a timestep too small: in the third period at tt (2.78 ms) and slow
+(3.3 ms), and in the eleventh at fast (9.11 ms). The BP state then swings by Q m/K = 1 and reaches zero
+in the linear domain, so the E+ currents into node 1 grow without bound. The transistors were not run
+there.
