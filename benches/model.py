@@ -1,7 +1,6 @@
 import json
 import math
 import os
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -111,15 +110,6 @@ wrdata model_ac.txt i(vbp) i(vlp) i(vhp)
 """
 
 
-def run(name, deck):
-    (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or "Error" in log:
-        raise RuntimeError(f"ngspice failed in {name}; see {folder / name}.log")
-
-
 def current(currents, source, sign=-1):
     """Current that a source gives the circuit (sign -1) or takes from it (sign 1), which must be positive.
 
@@ -165,7 +155,7 @@ held.update({f"h{name}": held[f"o{name}"] + 0.1 for name in ("bp", "lp", "hp")})
 held.update(vbp_up=held["vbp"] + GATE_STEP, vbp_down=held["vbp"] - GATE_STEP)
 nodesets = "\n".join(f".nodeset v({node[5:]})={value:.6g}" for node, value in voltages.items()
                      if node.startswith(("xdut.xptat.", "xdut.xbias.")))
-run("blocks", BLOCKS.format(header=header, netlist=netlist, nodesets=nodesets, **held))
+bench.run_deck(folder, "blocks", BLOCKS.format(header=header, netlist=netlist, nodesets=nodesets, **held))
 blocks = read_branch_currents(folder / "op_blocks.txt")
 
 # the bias block's pfet copies source current into their held ports, and its nfet sinks take it
@@ -232,7 +222,7 @@ parameters.update(n=n_e, early_e=early_e, n_log=n_log, n_out=n_out, vg0=gate["vi
 
 # MODEL
 # the same AC sweep, with each output held at the channel's output voltage
-run("model", MODEL.format(header=header, model=folder / "channel_model.spice", **held))
+bench.run_deck(folder, "model", MODEL.format(header=header, model=folder / "channel_model.spice", **held))
 sweep = read_table(folder / "model_ac.txt")
 if len(sweep["frequency"]) != len(freq) or not np.allclose(sweep["frequency"].real, freq):
     raise RuntimeError("the model's sweep and the channel's differ in frequency")
@@ -253,9 +243,9 @@ bench.emit("model_q", model["q"])
 bench.emit("f0_error_pct", 100 * abs(model["f0_hz"] / channel["f0_hz"] - 1))
 
 # where the two part: HP a decade either side of f0
-for name, response, outputs_of in (("model", sweep, "i(v{})"), ("channel", table, "i(v.xh.v{})")):
-    band = ac.bandpass(freq, -response[outputs_of.format("bp")])
-    shape = ac.filter_checks(freq, *(-response[outputs_of.format(output)] for output in ("lp", "bp", "hp")),
+for name, run, outputs_of, band in (("model", sweep, "i(v{})", model),
+                                    ("channel", table, "i(v.xh.v{})", channel)):
+    shape = ac.filter_checks(freq, *(-run[outputs_of.format(output)] for output in ("lp", "bp", "hp")),
                              band["f0_hz"], band["q"])
     bench.emit(f"{name}_hp_low_db", shape["hp_low_db"])
     bench.emit(f"{name}_hp_high_db", shape["hp_high_db"])

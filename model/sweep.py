@@ -1,10 +1,10 @@
 import csv
 import json
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+from spilda.bench import run_deck
 from spilda.spectrum import harmonics
 from spilda.waves import read_figures, read_table
 
@@ -99,14 +99,12 @@ def model_row(folder, work, name, modulation, changes=None):
     deck = DECK.format(title=name, osdi=OSDI.resolve(), card=card.resolve(), temp=summary["temp"],
                        amplitude=modulation * summary["ip"], tone=tone, step=1 / tone / 400, stop=24 / tone,
                        name=name, **summary["outputs"])
-    (work / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (work / f"{name}.log").write_text(log)
-    if result.returncode != 0 or "Error" in log:
-        stop = re.search(r"Timestep too small; time = (\S+),", log)
+    try:
+        run_deck(work, name, deck)
+    except RuntimeError:
+        stop = re.search(r"Timestep too small; time = (\S+),", (work / f"{name}.log").read_text())
         reason = f"timestep too small at {float(stop.group(1)) * 1e3:.3g} ms" if stop else "ngspice failed"
-        raise RuntimeError(f"{reason}; see {work / name}.log")
+        raise RuntimeError(f"{reason}; see {work / name}.log") from None
     table = read_table(work / f"{name}.txt")
     return tone_figures(table["time"], {key: table[f"i(v{key})"] for key in ("bp", "lp", "hp")}, tone)
 

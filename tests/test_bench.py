@@ -325,3 +325,18 @@ def test_simulate_channel_needs_the_header(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(RuntimeError, match="SIGNOFF_HEADER"):
         bench.simulate_channel(tmp_path, "noise", "A title", "cells.spice", "", 1.8, 27.0)
+
+
+# NGSPICE RUNS
+
+def test_run_deck_keeps_the_log(tmp_path):
+    bench.run_deck(tmp_path, "divider", "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\n"
+                   "print v(b) > b.txt\n.endc\n.end\n")
+    assert (tmp_path / "divider.log").is_file()
+    assert "5.000000e-01" in (tmp_path / "b.txt").read_text()
+
+
+def test_run_deck_fails_on_an_ngspice_error(tmp_path):
+    with pytest.raises(RuntimeError, match="ngspice failed in broken"):
+        bench.run_deck(tmp_path, "broken", "broken\nv1 a 0 1\nq1 a b\n.control\nop\n.endc\n.end\n")
+    assert (tmp_path / "broken.log").is_file()

@@ -129,6 +129,19 @@ print all > op_{name}.txt
 """
 
 
+def run_deck(folder, name, deck):
+    """Write `deck` as NAME.sp in `folder`, run ngspice there and keep its output in NAME.log.
+
+    Raises RuntimeError when ngspice exits with an error or reports one.
+    """
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or "Error" in log:
+        raise RuntimeError(f"ngspice failed in {name}; see {folder / name}.log")
+
+
 def simulate_channel(folder, name, title, netlist, analyses, vdd, temp_c, channel="benches/channel.spice"):
     """Write and run a deck of the channel in `folder`, check its operating point and return it.
 
@@ -139,12 +152,7 @@ def simulate_channel(folder, name, title, netlist, analyses, vdd, temp_c, channe
     if not header:
         raise RuntimeError("SIGNOFF_HEADER is not set")
     deck = CHANNEL_DECK.format(title=title, header=header, netlist=netlist, channel=channel, name=name)
-    (folder / f"{name}.sp").write_text(deck + analyses + ".endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or "Error" in log:
-        raise RuntimeError(f"ngspice failed in {name}; see {folder / name}.log")
+    run_deck(folder, name, deck + analyses + ".endc\n.end\n")
     point = operating_point(folder / f"op_{name}.txt", vdd, temp_c)
     input_bias_error_pct(point)
     return point
