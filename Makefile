@@ -3,7 +3,8 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/spilda.toml
 BENCHES := ac thd dr testmode idd startup loop function
 BLOCKS := core_block log_in_block ptat_block
-CROSSINGS := slow_cold_high_supply fast_hot_low_supply ss_low_rc ff_high_rc slow_hot fast_cold
+CROSSINGS = $(shell $(PYTHON) crossings/grid.py --names)
+CROSSING_BENCHES ?= ac testmode
 JOBS ?= 6
 
 .PHONY: setup sim blocks crossings test unit signoff clean
@@ -20,12 +21,13 @@ sim: layout model
 blocks: layout model
 	for bench in $(BLOCKS); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out build/sim/$$bench || exit 1; done
 
-# every bench at the crossings of crossings/crossings.toml, outside CI; a bench that fails is listed, not fatal
+# the grid of crossings/crossings.toml, outside CI; every run must finish before the note's table is written
 crossings: layout model
-	mkdir -p build/crossings
-	for corner in $(CROSSINGS); do for bench in $(BENCHES) $(BLOCKS); do echo $$corner $$bench; done; done | \
+	rm -rf build/crossings && mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done | \
 	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim crossings/crossings.toml $$1 --corner $$0 --samples 0 \
 	    --out build/crossings/$$0/$$1 > build/crossings/$$0_$$1.log 2>&1 || echo "failed: $$0 $$1"'
+	$(PYTHON) crossings/table.py --runs build/crossings --note doc/notes/crossings.md
 
 test: unit signoff
 

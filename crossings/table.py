@@ -1,0 +1,64 @@
+"""Writes the grid table of the note on the crossings from the runs of make crossings."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from grid import corners, name  # noqa: E402
+from spilda.waves import read_figures  # noqa: E402
+
+F0_LOW, F0_HIGH = 800.0, 1200.0
+FIGURES = {"ac": ["f0_hz", "q", "bp_peak_db"], "testmode": ["itest_na", "f0_predicted_hz", "f0_error_pct"]}
+BEGIN = "<!-- grid table, written by crossings/table.py from make crossings; do not edit by hand -->"
+END = "<!-- end of grid table -->"
+
+
+def margin_pct(f0):
+    """Distance of f0 inside its limit, as a share of the nearer limit; negative outside."""
+    return 100 * min(f0 / F0_LOW - 1, 1 - f0 / F0_HIGH)
+
+
+def figures(runs, corner):
+    found = {}
+    for bench, names in FIGURES.items():
+        found.update(read_figures(Path(runs) / corner / bench / "spec" / bench / corner / "post.log", names))
+    return found
+
+
+def table(runs, points):
+    lines = ["| point | process | VDD | temp | R, C | f0 (Hz) | margin (%) | Q | BP peak (dB) | ITEST (nA) "
+             "| f0 predicted (Hz) | prediction error (%) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    worst = None
+    for process, vdd, temp, passives in points:
+        corner = name(process, vdd, temp, passives)
+        found = figures(runs, corner)
+        margin = margin_pct(found["f0_hz"])
+        if worst is None or margin < worst[1]:
+            worst = (corner, margin, found["f0_hz"])
+        lines.append(f"| {corner} | {process} | {vdd} V | {temp} C | {passives} | {found['f0_hz']:.1f} | {margin:.2f} "
+                     f"| {found['q']:.3f} | {found['bp_peak_db']:.2f} | {found['itest_na']:.1f} "
+                     f"| {found['f0_predicted_hz']:.1f} | {found['f0_error_pct']:.2f} |")
+    lines.append("")
+    lines.append(f"Least margin: {worst[1]:.2f} % at {worst[0]} ({worst[2]:.1f} Hz).")
+    return "\n".join(lines)
+
+
+def replace(note, text):
+    """The note with the text between its grid markers replaced; each marker must stand exactly once."""
+    pattern = re.compile(re.escape(BEGIN) + r"\n.*?" + re.escape(END), re.S)
+    if len(pattern.findall(note)) != 1:
+        raise ValueError("the note must hold the grid markers exactly once")
+    return pattern.sub(lambda _: f"{BEGIN}\n{text}\n{END}", note)
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--runs", default="build/crossings")
+    parser.add_argument("--note", default="doc/notes/crossings.md")
+    args = parser.parse_args()
+    note = Path(args.note)
+    note.write_text(replace(note.read_text(), table(args.runs, corners())))

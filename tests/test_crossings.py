@@ -1,0 +1,72 @@
+import importlib.util
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parent.parent
+sys.path.insert(0, str(ROOT / "crossings"))
+spec = importlib.util.spec_from_file_location("table", ROOT / "crossings" / "table.py")
+table = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(table)
+
+POINTS = [("ss", 1.62, 0, "high"), ("fs", 1.98, 70, "low")]
+
+
+def write_run(runs, point, f0, predicted=1000.0, ac_extra=""):
+    corner = table.name(*point)
+    for bench, text in (("ac", f"f0_hz = {f0}\nq = 2.05\nbp_peak_db = 0.4\n{ac_extra}"),
+                        ("testmode", f"itest_na = 500\nf0_predicted_hz = {predicted}\nf0_error_pct = 1.5\n")):
+        folder = runs / corner / bench / "spec" / bench / corner
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(text)
+
+
+# MARGIN
+
+def test_margin_of_known_frequencies():
+    assert table.margin_pct(1000.0) == pytest.approx(100 / 6)
+    assert table.margin_pct(1188.0) == pytest.approx(1.0)
+    assert table.margin_pct(808.0) == pytest.approx(1.0)
+    assert table.margin_pct(1212.0) == pytest.approx(-1.0)
+    assert table.margin_pct(792.0) == pytest.approx(-1.0)
+
+
+# TABLE
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_least_margin_picked_in_either_order(tmp_path, order):
+    write_run(tmp_path, POINTS[0], 820.0)
+    write_run(tmp_path, POINTS[1], 1150.0)
+    text = table.table(tmp_path, [POINTS[k] for k in order])
+    assert "Least margin: 2.50 % at ss_1v62_0c_high (820.0 Hz)." in text
+    assert text.count("\n| ") == 2
+
+
+def test_point_outside_the_limit_reads_negative(tmp_path):
+    write_run(tmp_path, POINTS[0], 1250.0)
+    assert "| 1250.0 | -4.17 |" in table.table(tmp_path, POINTS[:1])
+
+
+def test_missing_run_fails(tmp_path):
+    write_run(tmp_path, POINTS[0], 1000.0)
+    with pytest.raises(ValueError):
+        table.table(tmp_path, POINTS)
+
+
+def test_garbled_figure_fails(tmp_path):
+    write_run(tmp_path, POINTS[0], "nan")
+    with pytest.raises(ValueError):
+        table.table(tmp_path, POINTS[:1])
+
+
+# NOTE
+
+def test_note_replaced_between_markers():
+    note = f"text\n{table.BEGIN}\nold\n{table.END}\nafter\n"
+    assert table.replace(note, "new") == f"text\n{table.BEGIN}\nnew\n{table.END}\nafter\n"
+
+
+def test_note_without_markers_fails():
+    with pytest.raises(ValueError):
+        table.replace("no markers here\n", "new")
