@@ -388,18 +388,34 @@ def main(path):
     via2(0.3, y_nfet - 0.9)
 
     # PFET ROW: E+ mirrors and their output cascodes
+    # Node 2's mirror sets f0 and Q, so each side is four fingers on shared drains, AABBBBAA about the
+    # middle, with a shorted dummy at each end. Node 1's mirror scales only the BP gain and stays one finger a side.
     y_pfet = -62.5
     p_track, vcp_track, q_track, out_track = -50.5, -51.5, -52.5, -53.5
     vcp_ends, span = [], []
     for middle, sign, x_out_riser in ((middle_1, 1, x_vbp), (middle_2, -1, x_vlp)):
-        pair = Mos(middle + 3.0 if sign > 0 else middle - 3.0 - 8.87, y_pfet, 8, 4, 2, gap=0.235)
+        if sign > 0:
+            pair = Mos(middle + 3.0, y_pfet, 8, 4, 2, gap=0.235)
+            p_columns, q_columns, supply_columns, active = (0,), (2,), (1,), (0, 1)
+        else:
+            pair = Mos(middle - 3.0 - 8.87, y_pfet, 8, 4, 10, gap=0.235)
+            p_columns, q_columns, supply_columns, active = (2, 8), (4, 6), (0, 1, 3, 5, 7, 9, 10), range(1, 9)
+
+            # dummy gates tied in li to their outer columns
+            for j, i in ((0, 0), (9, 10)):
+                pair.gate(j)
+                x, low = pair.columns[i], pair.top + pair.gap
+                rect("li", x - 0.085, pair.contacts[1], x + 0.085, low + 0.25)
+                rect("li", min(x, pair.fingers[j]) - 0.085, low - 0.08, max(x, pair.fingers[j]) + 0.085, low + 0.25)
         pair.implant("psdm")
-        p_column, q_column = (0, 2) if sign > 0 else (2, 0)
-        pair.to_track(p_column, p_track)
-        pair.to_track(q_column, q_track)
-        pair.to_strip(1, y_pfet - 0.3)
-        pair.gate(0, p_track)
-        pair.gate(1, p_track)
+        for i in p_columns:
+            pair.to_track(i, p_track)
+        for i in q_columns:
+            pair.to_track(i, q_track)
+        for i in supply_columns:
+            pair.to_strip(i, y_pfet - 0.3)
+        for j in active:
+            pair.gate(j, p_track)
         out = Mos(pair.x1 + 2.0 if sign > 0 else pair.x0 - 2.0 - 1.58, y_pfet, 8, 1, 1, gap=0.235)
         out.implant("psdm")
         rect("lvtn", out.x0 - 0.18, y_pfet - 0.18, out.x1 + 0.18, out.top + 0.18)
@@ -408,13 +424,14 @@ def main(path):
         out.to_track(out_drain, out_track)
         out.gate(0, vcp_track)
         vcp_ends.append(out.fingers[0])
-        p_ends = [pair.columns[p_column], pair.fingers[0], pair.fingers[1]]
+        p_ends = [pair.columns[i] for i in p_columns] + [pair.fingers[j] for j in active]
         for device, drain, node in cascodes:
             if node == middle:
                 device.to_track(drain, p_track)
                 p_ends.append(device.columns[drain])
         track(min(p_ends), max(p_ends), p_track)
-        track(pair.columns[q_column], out.columns[out_source], q_track)
+        q_ends = [pair.columns[i] for i in q_columns] + [out.columns[out_source]]
+        track(min(q_ends), max(q_ends), q_track)
         track(out.columns[out_drain], x_out_riser, out_track)
         span += [pair.x0, pair.x1, out.x0, out.x1]
     track(vcp_ends[0], vcp_ends[1], vcp_track)
