@@ -10,9 +10,9 @@ XN1 QN1 NBG VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps
 XNC1 PM IP QN1 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
 
 * damping sink, I_O/Q with Q = 2, and 1/16 more for node 2's E+ mirror
-* That mirror's lag (about 5 us, 128 um2 a side) takes ω0 times the lag, about 0.03, off 1/Q. Gate oxide sets
-* both the lag and most of C, so the extra damping holds at every corner. W = 8.5 rather than another copy,
-* because W = 8 is far enough above the kit's narrow-width range that the current goes as W.
+* That mirror's lag (about 5 us at 128 um2 a side) takes 2 pi f0 times the lag, about 0.03, off 1/Q.
+* Gate oxide sets both the lag and most of C, so the extra damping holds at every corner. W = 8.5
+* rather than another copy, because at W = 8 the current already goes as W.
 XNDAMP IDAMP NBG VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=20 ad=2.47 as=2.47 pd=17.58 ps=17.58
 
 * leak of about I_O/130 from the LP state, which leaves no DC state with that node resting near VDD
