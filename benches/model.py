@@ -61,12 +61,10 @@ Vhph HHP 0 {hhp}
 * NODE 1'S CAPACITORS
 * one native gate array and one MIM array as cells/core.spice draws them, on sources at the state's voltage
 * and 20 mV either side
-XGATE VSS_G GATE VSS_G VSS_G sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=100.58 ps=100.58 m=54
+XGATE VSS_G GATE VSS_G VSS_G sky130_fd_pr__nfet_03v3_nvt w=130 l=0.9 ad=37.7 as=37.7 pd=130.58 ps=130.58 m=54
 Vsg VSS_G 0 0
 Vgate GATE 0 {vbp} ac 1
-XMIMA MIM 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XMIMB MIM 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XMIMC MIM 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XMIM MIM 0 sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 Vmim MIM 0 {vbp} ac 1
 
 {nodesets}

@@ -1,16 +1,15 @@
 .subckt core VDD VSS VIN VBP VLP VREF IB1 IB2 VCN VCP S1 S2 G1 G2
 
 * NODE 1 (BP STATE)
-* C1 is three 31 um squares of MIM (5.8 pF) and 4860 um2 of native gate (14.6 pF), about 22 pF with
-* the other gates
-XC1a VBP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XC1b VBP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XC1c VBP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-* Gate oxide, whose thickness the kit's corners do not move, carries three quarters of C. The native
+* C1 is one 28 um square of MIM (about 1.6 pF) and 6318 um2 of native gate (about 19 pF), about 23 pF
+* with the other gates. The MIM share is kept near 0.07 because the kit moves MIM by 11.5 % at its
+* passive corners and gate oxide not at all; the square stays so that each node keeps some MIM.
+XC1 VBP VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* Gate oxide, whose thickness the kit's corners do not move, carries most of C. The native
 * thick-oxide nfets are inverted at the state's 0.27 V to 0.37 V with source, drain and body on VSS, and
 * move under 0.5 % over the corners (3 fF/um2). Thin-oxide pfets inverted from VDD coupled the supply
 * into the states and lost 7 % at 1.62 V; on VSS in accumulation they lost 10 % to 30 % at ff and 70 C.
-XG1 VSS VBP VSS VSS sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=100.58 ps=100.58 m=54
+XG1 VSS VBP VSS VSS sky130_fd_pr__nfet_03v3_nvt w=130 l=0.9 ad=37.7 as=37.7 pd=130.58 ps=130.58 m=54 $ five rows of W = 26
 
 * source-node follower, reference at I_B = 4 I_O
 XMR1 IB1 VBP S1 S1 sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.6 as=18.6 pd=129 ps=129 m=4 $ four E units, so the E cells carry I_O X_k/X_j
@@ -34,11 +33,9 @@ XMQ2 VBP VCP Q1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.3 as=2.3 pd=17 ps=1
 XMI3 VBP VLP S1 S1 sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.6 as=18.6 pd=129 ps=129
 
 * NODE 2 (LP STATE)
-XC2a VLP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XC2b VLP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XC2c VLP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-* native gate, as for C1
-XG2 VSS VLP VSS VSS sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=100.58 ps=100.58 m=54
+* MIM and native gate, as for C1
+XC2 VLP VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XG2 VSS VLP VSS VSS sky130_fd_pr__nfet_03v3_nvt w=130 l=0.9 ad=37.7 as=37.7 pd=130.58 ps=130.58 m=54
 
 XMR2 IB2 VLP S2 S2 sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.6 as=18.6 pd=129 ps=129 m=4 $ four E units, so the E cells carry I_O X_k/X_j
 XMS2 S2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=52 l=2 ad=15 as=15 pd=105 ps=105 $ 6.5 I_O; gate joined to IB2 above

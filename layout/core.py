@@ -459,10 +459,10 @@ def main(path):
             via2(x, y)
 
     # GATE CAPACITORS UNDER THE MIM PLATE
-    fingers, width, length = 54, 25, 0.9
+    rows, fingers, width, length = 5, 54, 26, 0.9
     span_g = fingers * (length + 0.29) + 0.29
-    strips = gate_cap(-2.5 - span_g, 0, 4, fingers, width, length, 1, -1.65, -68.35)
-    gate_cap(2.5, 0, 4, fingers, width, length, -1, 1.65, 68.35)
+    strips = gate_cap(-2.5 - span_g, 0, rows, fingers, width, length, 1, -1.65, -68.35)
+    gate_cap(2.5, 0, rows, fingers, width, length, -1, 1.65, 68.35)
     for x, net in ((-1.65, "VBP"), (1.65, "VLP")):
         rect("met1", x - 0.25, gates[net] - 0.16, x + 0.25, 0)
         via1(x, gates[net])
@@ -478,16 +478,12 @@ def main(path):
                 rect("met2", x - 0.16, y - 0.16, x + 0.6, y + 0.16)
                 via2(x + 0.45, y)
 
-    # MIM ARRAYS, C1 and C2 side by side, the follower compensation outside them
-    unit, gap = 31.0, 2.0
-    y_mim = (top_strip + 0.29) / 2 - (3 * unit + 2 * gap) / 2
+    # MIM UNITS, C1 and C2 side by side, the follower compensation outside them
+    # one square a node, low on the plate where the node drops reach it
+    unit, gap, y_mim = 28.0, 2.0, 4.2
     for sign in (-1, 1):
-        x_column = gap / 2 if sign > 0 else -gap / 2 - unit
-        for k in range(3):
-            mim(x_column, y_mim + k * (unit + gap), unit)
-        for x in straps(x_column, unit):
-            rect("met4", x - 0.25, y_mim + 0.2, x + 0.25, y_mim + 3 * unit + 2 * gap - 0.2)
-        mim(x_column + unit + gap if sign > 0 else x_column - gap - 36.0, y_mim, 36.0)
+        mim(gap / 2 if sign > 0 else -gap / 2 - unit, y_mim, unit)
+        mim(34.0 if sign > 0 else -70.0, y_mim, 36.0)
 
     # plate, and the node drops below it
     rect("met3", -70.5, -0.5, 70.5, top_strip + 0.9)
