@@ -105,3 +105,23 @@ the resistor went from 1618 um to 1535 um, and I_P at tt from 4.80 nA to 5.06 nA
 - After the channel's estimated wire loads were cut to the routes between blocks, the sign-off run reads
   974 Hz, 818 Hz and 1178 Hz (ac bench, extracted core). The crossings were run just before that change,
   which moved f0 by 0.1 %.
+
+### Attempt 4: MIM share near 0.07
+
+The budget's C term is 1 + 0.23 s, so each node now keeps one 28 um MIM square (1.59 pF at nominal
+camimc) and five rows of native gate, 54 fingers of W = 26, L = 0.9 each (6318 um2, about 19 pF). The
+MIM share is 0.069 at node 1 and 0.068 at node 2, against 0.26. C1 and C2 are 22.95 pF and 23.28 pF,
+against 22.75 pF and 23.04 pF (core block bench, tt, extracted core). Node 2's mirror had grown to
+128 um2 a side just before (the note on node 2's mirror).
+
+| corner | f0 before, Hz | f0 after, Hz | Q after |
+|---|---|---|---|
+| tt | 984.5 | 975.3 | 2.067 |
+| slow | 827.1 | 839.0 | 2.074 |
+| fast | 1190.0 | 1153.4 | 2.058 |
+| sf_cold | 776.9 | 785.5 | 2.063 |
+| fs_hot | 1264.2 | 1230.4 | 2.073 |
+
+Both columns are from the ac bench on the extracted core, before and after the new arrays, with node 2's
+mirror at 128 um2 in both. The slow-to-fast span fell from 1.44 to 1.37. The skewed corners still miss,
+because the PTAT pair's threshold offset at sf and fs is untouched, and f0 is not yet centred.
