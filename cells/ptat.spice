@@ -31,36 +31,35 @@ Cw1 R5 SUB 20f
 .subckt ptat VDD VSS IP
 
 * PAIR
-* M1 is five W=2 L=10 devices in parallel (W/L 1, 100 um2) and M2 two units, all in weak inversion with
-* the bodies on VSS. A unit is two W=10 L=5 devices in series, because the upper one halves the
-* drain-voltage error of the kit's low weak-inversion Early voltage at the same gate area. M1 is a diode
-* and needs no stack. It is narrow on purpose: the kit moves narrow thresholds further at ss and ff, and
-* that makes up for what the coefficient path below loses at ss and gains at ff.
-xm1a gn gn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm1b gn gn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm1c gn gn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm1d gn gn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm1e gn gn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* M1 is one unit and M2 three, all in weak inversion with the bodies on VSS. A unit is two W=10 L=5
+* devices in series, because the upper one halves the drain-voltage error of the kit's low weak-inversion
+* Early voltage at the same gate area. M1 is a diode and needs no stack, but it is built from the same unit
+* so that the kit's threshold shifts, which depend on geometry, are equal on both sides and cancel.
+xm1t1 gn gn m1 VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm1b1 m1 gn VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2t1 gp gn m2 VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2t2 gp gn m2 VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2t3 gp gn m2 VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2b1 m2 gn src VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2b2 m2 gn src VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2b3 m2 gn src VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * COEFFICIENT PATH
-* Five unit tops over one low-threshold device, in parallel with the two units of M2. The low-threshold
-* device weakens against the regular ones as the temperature rises (as exp(dVth/(n U_T)), dVth near 95 mV),
-* so the path's share of M2 falls and V(src) rises by about 800 ppm/K instead of U_T's 3350 ppm/K. That
-* cancels the resistor's own coefficient. The tops limit the path while the low-threshold device is strong,
-* which keeps V(src) close to linear in temperature.
+* Five unit tops over one low-threshold device, in parallel with the three units of M2. The low-threshold
+* device weakens against the regular ones as the temperature rises, because its threshold sits about 0.1 V
+* lower, so the path's share of M2 falls and V(src) rises by about 700 ppm/K instead of U_T's 3350 ppm/K.
+* That cancels the resistor's own coefficient. The tops limit the path while the low-threshold device is
+* strong, which keeps V(src) close to linear in temperature. The kit moves this device about 4 mV further
+* than the regular ones at ss and ff, and that term is left in the f0 budget.
 xm2c1 gp gn mc VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2c2 gp gn mc VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2c3 gp gn mc VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2c4 gp gn mc VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2c5 gp gn mc VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2l mc gn src VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ W sets the coefficient, 140 um2 for matching
+xm2l mc gn src VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ W sets the coefficient with the M2 count, 120 um2 for matching
 
 * RESISTOR
-* About 1.06 U_T ln 8 at 27 C, 1.13 at 0 C and 0.95 at 70 C, so I_P follows U_T over the resistor at 25 C.
+* About 1.06 U_T ln 8 at 27 C, 1.14 at 0 C and 0.95 at 70 C, so I_P follows U_T over the resistor at 25 C.
 XR src VSS VSS ptat_resistor
 
 * PFET MIRROR
