@@ -10,8 +10,8 @@
 * leff = l - 0.0592 in the kit's model, so the body scales exactly
 .param rsegment = {0.0592 + (153.5 - 0.0592)*rscale}
 
-* ten equal 153.5 um segments of a serpentine at 25 C; I_P scales as 1/length, and 1535 um gives 5.06 nA
-* at tt, which centres f0 between the slow and fast corners
+* ten equal 153.5 um segments of a serpentine at 25 C; I_P scales as 1/length, and 1535 um gives 5.05 nA
+* at tt
 * short segments keep the kit model away from its false operating point at hundreds of volts
 XR1 TOP R1 SUB sky130_fd_pr__res_xhigh_po w=0.35 l={rsegment}
 XR2 R1 R2 SUB sky130_fd_pr__res_xhigh_po w=0.35 l={rsegment}
