@@ -10,8 +10,8 @@ from spilda.waves import read_figures, read_table
 # core. n is the loop's effective slope factor at tt, (ITEST/100)/(2 pi f0 C U_T) from this bench on the
 # extracted core, against 1.46 for a lone E-cell device.
 RATIO = 100
-CAPACITANCE = 22.9e-12
-SLOPE = 1.41
+CAPACITANCE = 23.1e-12
+SLOPE = 1.394
 
 folder = bench.run_folder()
 vdd, temp = bench.corner()

@@ -8,10 +8,10 @@
 .param rdt = {tcorner - 25}
 .param rscale = {1 + rtc1*rdt + 2.7e-6*rdt*rdt}
 * leff = l - 0.0592 in the kit's model, so the body scales exactly
-.param rsegment = {0.0592 + (153.5 - 0.0592)*rscale}
+.param rsegment = {0.0592 + (154.14 - 0.0592)*rscale}
 
-* ten equal 153.5 um segments of a serpentine at 25 C; I_P scales as 1/length, and 1535 um gives 5.05 nA
-* at tt
+* ten equal 154.14 um segments of a serpentine at 25 C; I_P scales as 1/length, and 1541.4 um puts f0 at
+* the geometric centre of the limits over the whole corner grid (about 5.03 nA at tt)
 * short segments keep the kit model away from its false operating point at hundreds of volts
 XR1 TOP R1 SUB sky130_fd_pr__res_xhigh_po w=0.35 l={rsegment}
 XR2 R1 R2 SUB sky130_fd_pr__res_xhigh_po w=0.35 l={rsegment}

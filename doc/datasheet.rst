@@ -486,7 +486,7 @@ capacitance and slope factor. A production tester uses it as follows:
 
       f0 = I_TEST / (100 x 2 pi x C x n x U_T)
 
-   with C = 22.9 pF and n = 1.41, and U_T = kT/q at the die's known temperature. C is the mean of C1 and
+   with C = 23.1 pF and n = 1.394, and U_T = kT/q at the die's known temperature. C is the mean of C1 and
    C2 from the core block bench at tt on the extracted core. n is the loop's effective slope factor,
    (I_TEST/100)/(2 pi f0 C U_T), fitted from the testmode bench at tt on the extracted core. It is lower
    than the 1.46 of a lone E-cell device.
