@@ -1,8 +1,8 @@
 .subckt bias VDD VSS IP VCN VCP IB1 IB2 IREF ILOG ITM IDAMP IFOL ILEAK
 
 * NFET REFERENCE
-* every unit is its own instance, because copies made with m= share one mismatch draw
 * one NB unit is W=8 L=20 at I_O/2, 160 um2 for about 1 % sigma a copy; copies are whole units
+* every unit is its own instance, because copies made with m= share one mismatch draw
 * I_P enters through a cascode-type diode, so the master copy's cascode holds its drain at NBG
 * (the weak-inversion Early voltage is near 9 V even at L = 20)
 XN0a NBG NBG VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
