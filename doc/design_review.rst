@@ -4,8 +4,9 @@ Design review
 The Spilda architecture was reviewed before any circuit was drawn, by reading and hand calculation. Each finding below
 has its failing case, its severity, the fix taken into the architecture (or the reason for none), and the bench
 or run that covers it. Findings S1 and S2 come from a second reading of the architecture and the specification, S3 to S8 from
-running the first cut, R12 to R16 from a review of the plan for the corners, the layout and the model, and
-S9 to S14 from a review of the proposed changes for f0 over the corners, made by a reader with no part in
+running the first cut, R12 to R16 from a review of the plan for the corners, the layout and the model,
+R17 to R20 from a reading of the landed design against the whole corner grid and the architecture's f0
+budget, S9 to S14 from a review of the proposed changes for f0 over the corners, made by a reader with no part in
 them, and M1 to M17 from a comparison of the model's draft equations with the core's netlist, made before
 the model was built. The figures of M1 to M17 come from operating-point and AC decks of the channel at
 tt on the schematic core, unless a row names another run.
@@ -131,9 +132,9 @@ figure is wrong, *hides* means a failure could pass unseen.
        schematic, first cut). The resistor alone spans 1.60 to 1 between slow and fast, where the row
        allows 1.5 to 1 for everything together.
      - blocks f0
-     - Analysis and three attempts in the note on f0 at the corners: a PTAT whose resistor voltage
-       cancels the coefficient, three quarters of C in native thick-oxide gates, and centring. Together
-       they give 817 Hz at slow, 973 Hz at tt and 1177 Hz at fast (ac bench, extracted core).
+     - Analysis and attempts in the note on f0 at the corners: a PTAT whose resistor voltage cancels the
+       coefficient, most of C in native thick-oxide gates, and centring. With R17 to R20 they give
+       813.7 Hz at slow, 968.0 Hz at tt and 1178.7 Hz at fast (ac bench, extracted core).
      - row ``f0`` (ac bench at every corner); ``make crossings``, recorded in the design notes.
    * - S4
      - After a supply ramp the BP state sat at 0 V from about 1.5 ms to 7 ms while the LP state was high,
@@ -199,8 +200,8 @@ figure is wrong, *hides* means a failure could pass unseen.
      - The test-current prediction, at 1.078 and 0.924 of the measured f0 with C 93 % MIM, would miss
        10 % with the passives crossed against the transistors.
      - hides
-     - Three quarters of C is now native gate oxide, and the prediction error fell to 0.3 % at slow
-       and fast (testmode bench, schematic core). The crossings are recorded in the design notes.
+     - Most of C is now native gate oxide (three quarters, then 93 % with R19). The prediction misses f0
+       by 4.31 % at worst over the grid (testmode bench, extracted core, the note on the crossings).
      - ``make crossings``; the note on the crossings.
    * - R16
      - A positive-TC resistor in series cannot bring f0 within 20 %: the kit's n-well and isolated
@@ -208,6 +209,41 @@ figure is wrong, *hides* means a failure could pass unseen.
      - degrades (a wasted attempt)
      - Not tried; the arithmetic is the analysis in the note on f0 at the corners.
      - the analysis in the design notes.
+   * - R17
+     - f0 misses at the skewed and crossed corners: 768.7 Hz at sf, 1.62 V, 0 C, high R and C; 1251.5 Hz
+       at fs, 1.98 V, 70 C, low R and C; 1217.7 Hz and 788.3 Hz with ss and ff against the other passive
+       corner (ac bench, extracted core). The design had been centred on tt, slow and fast only.
+     - blocks f0
+     - Two more locked corners, sf_cold and fs_hot, and the grid of 40 points (process, supply,
+       temperature and passives) in ``crossings/crossings.toml``, run by ``make crossings``. With R18 to
+       R20, f0 lies between 813.7 Hz and 1179.7 Hz over the grid, 1.69 % inside the limit at worst.
+     - row ``f0`` at five corners; ``make crossings`` and the note on the crossings.
+   * - R18
+     - The PTAT's diode side was five narrow W = 2, L = 10 devices, whose threshold the kit moves further
+       than M2's W = 10, L = 5 units. At sf and fs that offset stood alone: I_P -4.6 % and +4.3 %.
+     - blocks f0 at sf and fs
+     - Both sides of the pair are built from one unit (two W = 10, L = 5 in series), M2 has three units
+       and the low-threshold device is W = 6, L = 20. I_P at sf and fs stays within 0.2 % of tt; the
+       low-threshold device's own 4 mV at ss and ff is budgeted (I_P -2.0 % to -2.3 % and +1.9 % to
+       +2.3 %, ptat block bench, schematic). No device is sized against the kit's corner shifts.
+     - ptat block bench; row ``f0`` at sf_cold and fs_hot; the grid.
+   * - R19
+     - The f0 budget did not close at a MIM share of 0.26: 1.3625 x 1.062 x 1.045 x 1.02 = 1.54, above 1.5.
+     - blocks f0
+     - One 28 um MIM square and 6318 um2 of native gate per node, a MIM share of 0.07; the test constants
+       refitted to C = 23.1 pF and n = 1.394; the resistor lengthened from 1535 um to 1541.4 um to centre
+       f0 on the grid. The grid spans 1.4498 (the note on f0 at the corners has each term measured).
+     - rows ``f0`` and ``f0_prediction`` at five corners; the grid.
+   * - R20
+     - Node 2's E+ mirror at 32 um2 carried about four times the current spread of the E cells, and at
+       128 um2 its pole falls from about 100 kHz to about 25 kHz, which raised Q from 2.082 to 2.215 at tt
+       (ac bench, extracted core).
+     - degrades f0 mismatch and Q
+     - XMP3 and XMP4 are one W = 32, L = 4 device a side, drawn as interdigitated fingers with a dummy at
+       each end; the damping sink carries 1/16 more (W = 8.5), which restores Q to 2.060 to 2.080 over the
+       five corners. The bias copies are one instance a unit, so each draws its own mismatch.
+       sigma(f0)/f0 fell from 0.021 to 0.0152 over 30 samples at tt, against a target of 0.015.
+     - rows ``q`` and ``f0_mismatch``; the note on node 2's larger mirror.
    * - S9
      - Thin-oxide pfet gate capacitors inverted from VDD, as first proposed, pull both states up with the
        supply ramp into the latched state (filter dead for about 230 ms at tt).
@@ -231,16 +267,18 @@ figure is wrong, *hides* means a failure could pass unseen.
      - A CTAT part taken from a V_GS carries a FET-corner term (about +-15 mV of V_GS at ss and ff), which
        the arithmetic for the coefficient cancellation left out, and the cancellation is fixed at one Rs.
      - degrades f0 at the crossings
-     - The built PTAT takes its CTAT part from the gap between a low-threshold and a regular nfet, and
-       offsets its FET-corner term with narrow diode devices; I_P R(25 C)/U_T stays within 0.66 % over
-       tt, ss and ff at 0 C to 70 C. The gap between the two implants in silicon is not a kit corner:
-       +-10 mV would move f0 by about +-6 %, stated as an estimate in the attempt's record.
-     - ptat block bench; ``make crossings`` (f0 from 822 Hz to 1191 Hz).
+     - The built PTAT takes its CTAT part from the gap between a low-threshold and a regular nfet. Its
+       FET-corner term was first offset with narrow diode devices, which failed at sf and fs (R18); it is
+       now budgeted. I_P R(25 C)/U_T stays within 0.58 % over 0 C to 70 C at tt (ptat block bench,
+       schematic). The gap between the two implants in silicon is not a kit corner: f0 moves 0.49 %/mV
+       to 0.53 %/mV of it (a patched copy with +-5 mV on the low-threshold gate, ac bench, extracted core).
+     - ptat block bench; ``make crossings`` (f0 from 813.7 Hz to 1179.7 Hz).
    * - S13
      - The test constants C and n were fitted to the all-MIM core; with the new C the prediction read
        11.9 % off at tt.
      - blocks f0_prediction
-     - C (22.9 pF) and n (1.41) refitted on the extracted core at tt, where both figures are taken.
+     - C and n refitted on the extracted core at tt, where both figures are taken: 22.9 pF and 1.41,
+       then 23.1 pF and 1.394 after the MIM share fell to 0.07 (R19).
      - testmode bench in both configurations.
    * - S14
      - The kit's FET models carry no gate tunnelling, so leakage through thin oxide from VDD onto the
@@ -262,8 +300,9 @@ figure is wrong, *hides* means a failure could pass unseen.
        capacitance on their own node and raise f0 by about 1 % and Q by 3 %.
      - degrades model_f0, Q
      - lag1 and lag2 in the model, from the imaginary parts of the admittance from VREF into node 1 and
-       from node 1 into node 2 (2.7 us and 2.9 us at tt, extracted core). The lag shortens as the
-       mirror's current rises.
+       from node 1 into node 2 (2.7 us and 2.9 us at tt, extracted core, with both mirrors at 32 um2).
+       The lag shortens as the mirror's current rises. Node 2's mirror is 128 um2 a side since R20, and
+       its lag is measured the same way.
      - model bench; model_q and channel_q are printed, not judged.
    * - M3
      - The E units' Early voltage is only about 4 V and their drains sit at different voltages, so the E
@@ -306,7 +345,8 @@ figure is wrong, *hides* means a failure could pass unseen.
        injection.
      - model bench.
    * - M9
-     - The damping sink has no cascode and sits 47 mV below its master's drain, so it carries 0.4965 I_O.
+     - The damping sink has no cascode and sits 47 mV below its master's drain, so it carried 0.4965 I_O
+       at W = 8, about 0.7 % under its nominal share (W = 8.5 since R20).
      - degrades Q
      - The bias block is simulated with its damping port held at VBP's voltage; the sink's conductance
        is part of g1.
