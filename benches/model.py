@@ -61,7 +61,7 @@ Vhph HHP 0 {hhp}
 * NODE 1'S CAPACITORS
 * one native gate array and one MIM array as cells/core.spice draws them, on sources at the state's voltage
 * and 20 mV either side
-XGATE VSS_G GATE VSS_G VSS_G sky130_fd_pr__nfet_03v3_nvt w=130 l=0.9 ad=37.7 as=37.7 pd=130.58 ps=130.58 m=54
+XGATE VSS_G GATE VSS_G VSS_G sky130_fd_pr__nfet_03v3_nvt w=26 l=0.9 ad=7.54 as=7.54 pd=26.58 ps=26.58 m=270
 Vsg VSS_G 0 0
 Vgate GATE 0 {vbp} ac 1
 XMIM MIM 0 sky130_fd_pr__cap_mim_m3_1 w=28 l=28

@@ -9,7 +9,7 @@ XC1 VBP VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 * thick-oxide nfets are inverted at the state's 0.27 V to 0.37 V with source, drain and body on VSS, and
 * move under 0.5 % over the corners (3 fF/um2). Thin-oxide pfets inverted from VDD coupled the supply
 * into the states and lost 7 % at 1.62 V; on VSS in accumulation they lost 10 % to 30 % at ff and 70 C.
-XG1 VSS VBP VSS VSS sky130_fd_pr__nfet_03v3_nvt w=130 l=0.9 ad=37.7 as=37.7 pd=130.58 ps=130.58 m=54 $ five rows of W = 26
+XG1 VSS VBP VSS VSS sky130_fd_pr__nfet_03v3_nvt w=26 l=0.9 ad=7.54 as=7.54 pd=26.58 ps=26.58 m=270 $ five rows of 54 fingers; the kit bins W up to 101 um
 
 * source-node follower, reference at I_B = 4 I_O
 XMR1 IB1 VBP S1 S1 sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.6 as=18.6 pd=129 ps=129 m=4 $ four E units, so the E cells carry I_O X_k/X_j
@@ -35,7 +35,7 @@ XMI3 VBP VLP S1 S1 sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.6 as=18.6 pd=129 ps=12
 * NODE 2 (LP STATE)
 * MIM and native gate, as for C1
 XC2 VLP VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-XG2 VSS VLP VSS VSS sky130_fd_pr__nfet_03v3_nvt w=130 l=0.9 ad=37.7 as=37.7 pd=130.58 ps=130.58 m=54
+XG2 VSS VLP VSS VSS sky130_fd_pr__nfet_03v3_nvt w=26 l=0.9 ad=7.54 as=7.54 pd=26.58 ps=26.58 m=270
 
 XMR2 IB2 VLP S2 S2 sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.6 as=18.6 pd=129 ps=129 m=4 $ four E units, so the E cells carry I_O X_k/X_j
 XMS2 S2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=52 l=2 ad=15 as=15 pd=105 ps=105 $ 6.5 I_O; gate joined to IB2 above

@@ -49,26 +49,29 @@ mirrored currents. The loop is linear although every cell is exponential.
   settled, and then lets them go (the note on channel start-up).
 
 PTAT bias with resistor-coefficient cancellation
-   The bias is a weak-inversion beta multiplier with a res_xhigh_po resistor of 1535 um in ten segments.
-   Its current I_P is I_O, about 5.07 nA at tt (block benches, tt, extracted core). A plain PTAT puts a
+   The bias is a weak-inversion beta multiplier with a res_xhigh_po resistor of 1541.4 um in ten segments.
+   Its current I_P is I_O, about 5.03 nA at tt (ptat block bench, tt, schematic). A plain PTAT puts a
    voltage proportional to U_T across the resistor. The resistor's own coefficient, about -2500 ppm/K,
    then makes R alone span 1.60 to 1 between slow and fast, where the f0 row allows 1.5 to 1 for every
-   term together (the note on f0 at the slow and fast corners, Analysis). A third path, five regular
-   devices over one low-threshold nfet, lies in parallel with the wide side of the pair. The
-   low-threshold device weakens against the regular ones as the temperature rises, so the resistor's
-   voltage rises more slowly than U_T by the resistor's coefficient, and I_P R(25 C)/U_T stays flat. It
-   lies within 0.66 % over tt, ss and ff at 0 C, 27 C and 70 C (ptat block bench, schematic). In
+   term together (the note on f0 at the corners). Both sides of the pair are built from one unit, two
+   W = 10, L = 5 nfets in series: one unit as the diode and three on the wide side, so a threshold shift
+   common to the nfets cancels. A third path, five regular unit tops over one low-threshold nfet, lies in
+   parallel with the wide side. The low-threshold device weakens against the regular ones as the
+   temperature rises, so the resistor's voltage rises more slowly than U_T by the resistor's coefficient,
+   and I_P R(25 C)/U_T stays flat. It lies within 0.58 % at tt over 0 C, 27 C and 70 C (ptat block bench,
+   schematic). The kit moves the low-threshold device about 4 mV further than the regular ones at ss and
+   ff, which moves I_P by about -2 % and +2 %, and that term is budgeted, not offset. In
    f0 = I_O/(2 pi C n U_T) the resistor's coefficient and U_T then cancel, and f0 stays flat over
    temperature apart from the drift of C and n.
 
 Native-gate share of C
-   Each state node holds three 31 um MIM squares (5.8 pF) and 54 native thick-oxide nfets
-   (nfet_03v3_nvt, W = 100, L = 0.9, 14.6 pF) with the gate on the state and source, drain and body on
-   VSS. At the state's 0.27 V to 0.37 V they are inverted, and one unit's capacitance moves under 0.5 %
-   between tt, slow and fast (C-V deck of one unit). About three quarters of C is gate oxide, whose
-   thickness the kit's corners do not move, and this narrows the f0 spread that the MIM corner alone
-   would cause. C1 is 22.8 pF and C2 23.0 pF (core block bench, tt, extracted core). Every state
-   capacitor is referred to VSS and has no supply terminal.
+   Each state node holds one 28 um MIM square (1.59 pF) and native thick-oxide nfets (nfet_03v3_nvt,
+   five rows of 54 fingers, W = 26, L = 0.9, 6318 um2, about 19 pF) with the gate on the state and
+   source, drain and body on VSS. At the state's 0.27 V to 0.37 V they are inverted, and one unit's
+   capacitance moves under 0.5 % between tt, slow and fast (C-V deck of one unit). The MIM share is
+   0.07, and the rest of C is gate oxide, whose thickness the kit's corners do not move, so the MIM
+   corner moves C by about 0.8 % either way. C1 is 22.95 pF and C2 23.27 pF (core block bench, tt,
+   extracted core). Every state capacitor is referred to VSS and has no supply terminal.
 
 Test current
    A static pin, TEST_EN, switches a sink of 100 I_O onto the ITEST pad. The test mirror runs from its
@@ -78,12 +81,12 @@ Test current
 Departures from the architecture
    The landed design departs from the Spilda architecture in these points:
 
-   - I_P is set by the PTAT with the coefficient path above, and was scaled up by 1.054 to centre f0
-     between the slow and fast corners. The architecture's budget of about 4.8 nA from U_T ln 8/R no
-     longer holds.
-   - About three quarters of C is native thick-oxide gate on VSS, against the 40 % gate share of the
-     architecture (Signal path). Thin-oxide pfet gates from VDD were tried and dropped (the design review,
-     finding S9, and the note on f0 at the slow and fast corners, attempt 2).
+   - I_P is set by the PTAT with the coefficient path above, and its resistor length centres f0 on the
+     grid of every corner that the specification's ranges allow. The architecture's budget of about
+     4.8 nA from U_T ln 8/R no longer holds.
+   - The native gate's share of C is 93 %, against the 40 % gate share of the architecture (Signal
+     path). Thin-oxide pfet gates from VDD were tried and dropped (the design review, finding S9, and the
+     note on f0 at the corners, attempt 2).
    - The reference diode carries 2 I_O (K = 2), against I_O in the architecture (Signal path).
    - The source nodes sit at 67 mV (core block bench, tt, extracted core), below the 110 mV that the
      architecture (Signal path) asks for. The followers' sinks work there as controlled sinks.

@@ -302,7 +302,7 @@ figure is wrong, *hides* means a failure could pass unseen.
      - lag1 and lag2 in the model, from the imaginary parts of the admittance from VREF into node 1 and
        from node 1 into node 2 (2.7 us and 2.9 us at tt, extracted core, with both mirrors at 32 um2).
        The lag shortens as the mirror's current rises. Node 2's mirror is 128 um2 a side since R20, and
-       its lag is measured the same way.
+       lag2 reads 6.2 us at tt (model bench, extracted core).
      - model bench; model_q and channel_q are printed, not judged.
    * - M3
      - The E units' Early voltage is only about 4 V and their drains sit at different voltages, so the E
