@@ -3,8 +3,8 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/spilda.toml
 BENCHES := ac thd dr testmode idd startup loop function
 BLOCKS := core_block log_in_block ptat_block
-CROSSINGS = $(shell $(PYTHON) crossings/grid.py --names)
-CROSSING_BENCHES ?= ac testmode
+CROSSINGS = $(shell $(PYTHON) crossings/grid.py --names | tr ' ' ,)
+CROSSING_BENCHES ?= $(BENCHES) $(BLOCKS)
 JOBS ?= 6
 
 .PHONY: setup sim blocks crossings test unit signoff clean
@@ -21,13 +21,15 @@ sim: layout model
 blocks: layout model
 	for bench in $(BLOCKS); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out build/sim/$$bench || exit 1; done
 
-# the grid of crossings/crossings.toml, outside CI; every run must finish before the note's table is written
+# every bench over the grid of crossings/crossings.toml, outside CI; a bench whose rows miss is listed
+# and the rest go on, but every run must have finished before the note's tables are written
 crossings: layout model
 	rm -rf build/crossings && mkdir -p build/crossings
-	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done | \
-	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim crossings/crossings.toml $$1 --corner $$0 --samples 0 \
-	    --out build/crossings/$$0/$$1 > build/crossings/$$0_$$1.log 2>&1 || echo "failed: $$0 $$1"'
-	$(PYTHON) crossings/table.py --runs build/crossings --note doc/notes/crossings.md
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || echo "missed or failed: $$bench"; \
+	done
+	$(PYTHON) crossings/table.py --runs build/crossings --benches "$(CROSSING_BENCHES)" --note doc/notes/crossings.md
 
 test: unit signoff
 

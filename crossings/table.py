@@ -21,11 +21,31 @@ def margin_pct(f0):
     return 100 * min(f0 / F0_LOW - 1, 1 - f0 / F0_HIGH)
 
 
+ROWS_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+
+
 def figures(runs, corner):
     found = {}
     for bench, names in FIGURES.items():
-        found.update(read_figures(Path(runs) / corner / bench / "spec" / bench / corner / "post.log", names))
+        found.update(read_figures(Path(runs) / bench / "spec" / bench / corner / "post.log", names))
     return found
+
+
+def rows(runs, benches):
+    """The row tables that signoff wrote for each bench over the grid, one table with the bench named."""
+    lines = ["| Bench " + ROWS_HEADER, "|---" * 9 + "|"]
+    for bench in benches:
+        path = Path(runs) / bench / "spec" / "table.md"
+        if not path.is_file():
+            raise ValueError(f"no row table for {bench} at {path}")
+        body = path.read_text().splitlines()
+        if not body or body[0].strip() != ROWS_HEADER:
+            raise ValueError(f"{path}: the first line is not signoff's row header")
+        found = [line for line in body[2:] if line.startswith("|")]
+        if not found:
+            raise ValueError(f"{path} holds no rows")
+        lines += [f"| {bench} {line}" for line in found]
+    return "\n".join(lines)
 
 
 def table(runs, points):
@@ -58,7 +78,13 @@ def replace(note, text):
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--runs", default="build/crossings")
+    parser.add_argument("--benches", default="ac testmode")
     parser.add_argument("--note", default="doc/notes/crossings.md")
     args = parser.parse_args()
+    benches = args.benches.split()
+    missing = [bench for bench in FIGURES if bench not in benches]
+    if missing:
+        parser.error(f"the grid table needs the {', '.join(missing)} bench")
     note = Path(args.note)
-    note.write_text(replace(note.read_text(), table(args.runs, corners())))
+    text = table(args.runs, corners()) + "\n\nEvery row over the grid, as signoff judged it:\n\n" + rows(args.runs, benches)
+    note.write_text(replace(note.read_text(), text))

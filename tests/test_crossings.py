@@ -17,7 +17,7 @@ def write_run(runs, point, f0, predicted=1000.0, ac_extra=""):
     corner = table.name(*point)
     for bench, text in (("ac", f"f0_hz = {f0}\nq = 2.05\nbp_peak_db = 0.4\n{ac_extra}"),
                         ("testmode", f"itest_na = 500\nf0_predicted_hz = {predicted}\nf0_error_pct = 1.5\n")):
-        folder = runs / corner / bench / "spec" / bench / corner
+        folder = runs / bench / "spec" / bench / corner
         folder.mkdir(parents=True)
         (folder / "post.log").write_text(text)
 
@@ -70,3 +70,35 @@ def test_note_replaced_between_markers():
 def test_note_without_markers_fails():
     with pytest.raises(ValueError):
         table.replace("no markers here\n", "new")
+
+
+# ROW TABLES
+
+ROW_TABLE = table.ROWS_HEADER + """
+|---|---|---|---|---|---|---|---|
+| BP centre frequency | at least 800, at most 1200 | 813.7 | Hz | ss_1v62_0c_high | 813.7 | 1179.7 | met on the schematic |
+"""
+
+
+def test_row_tables_joined_with_the_bench(tmp_path):
+    for bench in ("ac", "thd"):
+        (tmp_path / bench / "spec").mkdir(parents=True)
+        (tmp_path / bench / "spec" / "table.md").write_text(ROW_TABLE)
+    text = table.rows(tmp_path, ["ac", "thd"])
+    assert text.splitlines()[0] == "| Bench " + table.ROWS_HEADER
+    assert text.count("| thd | BP centre frequency |") == 1
+    assert len(text.splitlines()) == 4
+
+
+def test_missing_row_table_fails(tmp_path):
+    (tmp_path / "ac" / "spec").mkdir(parents=True)
+    (tmp_path / "ac" / "spec" / "table.md").write_text(ROW_TABLE)
+    with pytest.raises(ValueError):
+        table.rows(tmp_path, ["ac", "thd"])
+
+
+def test_garbled_row_table_fails(tmp_path):
+    (tmp_path / "ac" / "spec").mkdir(parents=True)
+    (tmp_path / "ac" / "spec" / "table.md").write_text("| Name | Value |\n|---|---|\n| f0 | 1 |\n")
+    with pytest.raises(ValueError):
+        table.rows(tmp_path, ["ac"])
