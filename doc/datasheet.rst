@@ -31,7 +31,8 @@ carries I_O X_k/X_j. In the linear domain the two nodes then obey
 
 where u is the input's signal part. The reference term X_R comes from a diode at 2 I_O, so both states
 rest at 2 I_O (K = 2). The damping term is a constant sink of I_O/Q at node 1, so Q is the ratio of two
-mirrored currents. The loop is linear although every cell is exponential.
+mirrored currents. The sink carries 1/16 more than I_O/Q, which takes back the Q that the lag of node 2's
+E+ mirror adds (the note on node 2's larger mirror). The loop is linear although every cell is exponential.
 
 - Every E-cell device has its body on its own node's source node, in an isolated p-well over deep
   n-well, so that body effect does not enter the slope factor.
@@ -621,7 +622,7 @@ f0 over temperature
    temperature and temp_c set to the same value, so the PTAT resistor carries its coefficient at that
    temperature.
 
-f0 rises from 966.6 Hz at 0 C to 984.2 Hz at 70 C, a spread of 1.8 % of the mean (ac bench, tt,
+f0 rises from 965.0 Hz at 0 C to 983.5 Hz at 70 C, a spread of 1.9 % of the mean (ac bench, tt,
 extracted core). With the coefficient cancelled, what remains is mostly the drift of n and of the
 E cells' currents.
 
@@ -632,9 +633,9 @@ f0 under mismatch
 
    f0 of 30 seeded mismatch samples (ac bench, tt, extracted core).
 
-The samples run from 940.2 Hz to 1016.9 Hz with a mean of 982.3 Hz, and sigma/mean is 0.021 against a
-limit of 0.05. Of that, sigma(I_P) alone is 1.07 % over 30 samples (ptat
-block bench, tt, schematic, the note on f0 at the slow and fast corners).
+The samples run from 940.0 Hz to 1004.5 Hz with a mean of 970.9 Hz, and sigma/mean is 0.0152 against a
+limit of 0.05 (ac bench, 30 samples at tt, extracted core). Of that, sigma(I_P) alone is 1.05 % over 30
+samples (ptat block bench, tt, schematic, the note on the one-unit PTAT pair).
 
 Start-up
 ~~~~~~~~
@@ -647,7 +648,7 @@ Start-up
 The PTAT settles first, in 0.29 ms at tt (startup bench, tt, extracted core). The preset ties both
 states to VREF, so the reference current of 2 I_O charges them together with VREF, and they stay near
 0 V until the bias copies and their cascode lines are up. They then come within 5 mV of their final
-values, 1.19 ms after the ramp at tt and 2.77 ms at slow (startup bench, tt and slow, extracted core).
+values, 1.14 ms after the ramp at tt and 2.78 ms at slow (startup bench, tt and slow, extracted core).
 
 Core layout
 ~~~~~~~~~~~
@@ -675,16 +676,15 @@ Limitations
   ±3.7 %. The gate-oxide share of C, and with it f0 and the test-current prediction, carries that spread.
   It is an estimate and no simulated corner includes it.
 - The PTAT's coefficient cancellation rests on the gap between the regular and low-threshold nfet
-  thresholds. I_P moves by about 0.58 % per mV of that gap, which the kit moves by only 4 mV between its
-  corners. In silicon the two implants vary apart, and ±10 mV would move f0 by about ±6 %. This is an
-  estimate, not a simulated corner (the note on f0 at the slow and fast corners, attempt 1). Because it
-  moves I_O, the test current reads it.
-- The f0 margins are small. f0 lies at 818 Hz at slow and 1178 Hz at fast (ac bench, extracted core),
-  and it comes closest to the limits at the crossings with the passives crossed, 822.0 Hz (ff, high R
-  and C) and 1190.7 Hz (ss, low R and C) (ac bench, crossings, extracted core). The threshold-gap risk
-  above is larger than these margins.
-- The sf and fs corners were not run. The crossings cover ss and ff against the other supply,
-  temperature and passive corners, without mismatch.
+  thresholds. f0 moves by 0.49 % to 0.53 % per mV of that gap (a patched copy with ±5 mV in series with
+  the low-threshold gate, ac bench at slow, tt and fast, extracted core), and the kit moves the gap by
+  only 4 mV between its corners. In silicon the two implants vary apart, and ±10 mV would move f0 by
+  about ±5 %. No kit run varies it (the note on f0 at the corners). Because it moves I_O, the test
+  current reads it.
+- The f0 margins are small. Over the 40 points of the corner grid f0 lies between 813.7 Hz (ss, 1.62 V,
+  0 C, high R and C) and 1179.7 Hz (fs, 1.98 V, 70 C, low R and C), 1.69 % inside the limit at worst (ac
+  bench, extracted core, ``make crossings``). A threshold gap 3.3 mV away from the kit's uses that up.
+- The grid is run without mismatch.
 - Mismatch was run only at tt. Under mismatch the HP output at f0/10 reads -20.5 dB at worst over 30
   samples, -30.0 dB on average with a spread (one sigma) of 7.0 dB, against -32.3 dB nominal (ac bench, tt,
   extracted core). The worst sample would miss the project's -26 dB row, which is judged only at the
@@ -703,4 +703,4 @@ Limitations
 - The well junctions beside the core are fixed capacitances at the tt operating bias. Their leakage and
   their change with the corner are left out.
 - The function bench's tone is fixed at 1.2 nA peak, a quarter of an I_O of 4.8 nA, while I_P at tt is
-  5.07 nA, so its modulation index is slightly below 0.25.
+  5.03 nA, so its modulation index is slightly below 0.25.

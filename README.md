@@ -4,8 +4,8 @@ Spilda is one channel of an acoustic wake-up filter bank for a wearable audio ch
 second-order log-domain band-pass filter on SKY130, centred at 1 kHz with Q = 2, with simultaneous LP,
 BP and HP current outputs. A PTAT bias sets the integrators' current I_O, so f0 = I_O/(2 pi C n U_T).
 The PTAT's resistor voltage rises more slowly than U_T by the resistor's own temperature coefficient, so
-I_O R/U_T stays flat over temperature, and f0 moves by 1.8 % from 0 C to 70 C. Three quarters of each state capacitance is
-native thick-oxide gate, which the process corners do not move. A static pin switches on a test current
+I_O R/U_T stays flat over temperature, and f0 moves by 1.9 % from 0 C to 70 C at tt. 93 % of each state
+capacitance is native thick-oxide gate, which the process corners do not move. A static pin switches on a test current
 of 100 I_O whose DC reading predicts f0.
 
 The circuit is hand-written SPICE in `cells/`, one block a file. The testbenches are plain ngspice
@@ -105,7 +105,7 @@ make layout     # the drawn core, build/gds/core.gds
 make model      # the Verilog-A model, build/model/spilda.osdi
 make sim        # every bench once at the typical corner, results printed
 make test       # unit tests, then signoff run on signoff/spilda.toml and signoff/core.toml
-make crossings  # every bench at the six crossings of crossings/crossings.toml, outside CI
+make crossings  # every bench over the 40-point corner grid of crossings/crossings.toml, outside CI
 make sweep      # the model's modulation-index sweep at each corner, model/sweep.csv, outside CI
 make plots      # the datasheet's curves in doc/figures from their own runs, outside CI
 make picture    # doc/core_layout.png from the layout
@@ -171,5 +171,5 @@ the model and the channel on the same AC sweep.
 
 The [design review](doc/design_review.rst) holds the findings on the architecture, the corners and the
 model, and every design failure met on the way, with its cause and fix, is in a note in `doc/notes/`.
-The f0 analysis and its three attempts are in the [note on f0 at the slow and fast
+The f0 budget, its measured terms and its attempts are in the [note on f0 at the
 corners](doc/notes/f0-corners.md).

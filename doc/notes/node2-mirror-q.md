@@ -11,4 +11,4 @@ Node 2's E+ mirror (XMP3, XMP4) sets most of σ(f0), so each side grew from W = 
 | mirror at 128 µm² a side | 0.0177 |
 | mirror at 128 µm², MIM share 0.07 | 0.0166 |
 
-The mirror alone does not reach 0.015, and 30 samples give σ only to about ±13 %. The rest of σ(f0) has not been taken apart yet. The terms that the mirror does not touch are the PTAT pair, the bias copies of I_B (each an m = 8 instance, so one shared draw in simulation) and the E cells.
+The mirror alone does not reach 0.015, and 30 samples give σ only to about ±13 %. The bias copies of I_B were m = 8 instances, so one shared draw in simulation. Drawn as one instance a unit, with the PTAT pair from one unit and f0 centred, σ(f0)/f0 reads 0.0152 (the note on f0 at the corners, Mismatch).

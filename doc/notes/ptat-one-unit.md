@@ -60,7 +60,7 @@ passives (ptat block bench, schematic, `signoff/spilda.toml` for the locked corn
 ## f0
 
 f0 with this PTAT and the drawn core (ac bench, extracted core). The figures before are the same bench
-with the narrow diode, from the note on f0 at the slow and fast corners (attempt 3) and from the
+with the narrow diode, from the note on f0 at the corners (attempt 3) and from the
 sign-off run at sf_cold and fs_hot.
 
 | corner | f0 (Hz) | before |
@@ -76,3 +76,7 @@ term that the narrow diode used to offset. The span over the five corners is 1.5
 the f0 row allows, so f0 still misses at slow, fast and fs_hot. No centring can fix that. The remaining
 terms of the budget (the MIM share of C and node 2's mirror) must narrow the span before the resistor
 length centres f0.
+
+With the MIM share at 0.07 and node 2's larger mirror, and the resistor lengthened to 1541.4 um to centre
+f0 on the corner grid, f0 lies between 813.7 Hz and 1179.7 Hz over all 40 points (the note on f0 at the
+corners, attempt 7).
