@@ -34,14 +34,14 @@ crossings: layout model
 test: unit signoff
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	@start=$$(date +%s); $(PYTHON) -m pytest -q tests && echo "time: unit tests $$(( $$(date +%s) - start )) s"
 
 # only SIGNOFF PASS is signed off; OPEN exits 0 with the open items listed
 signoff: layout model
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
-	signoff run signoff/core.toml
+	@start=$$(date +%s); signoff run $(CONFIG) && echo "time: signoff run $(CONFIG) $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); signoff run signoff/core.toml && echo "time: signoff run signoff/core.toml $$(( $$(date +%s) - start )) s"
 
 clean:
 	rm -rf build
