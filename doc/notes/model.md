@@ -41,18 +41,21 @@ off. The design review, finding R13, recorded 4.2 % for the earlier core.
 m = 0.05 to 1.0 at its own f0, 24 periods a point, the last 8 analysed. `model/sweep.csv` holds the
 result, and `model/terms.csv` the model at tt and m = 0.5 with one term at a time taken out.
 
-At m = 0.5 the model's BP and LP amplitudes at f0 lie 1.2 % to 1.9 % above the transistors' and HP's
-2.4 % to 3.0 % above (model against extracted core, three corners). Distortion differs in kind as well
-as in size. At tt the model gives 0.44 % of THD at the BP output, 0.43 % of it second harmonic and
-0.10 % third, while the transistors give 0.21 %, with 0.09 % second and 0.17 % third harmonic. The
-other corners read alike.
+At m = 0.5 the model's BP and LP amplitudes at f0 lie 1.5 % to 2.3 % above the transistors' and HP's
+2.4 % to 2.6 % above (model against extracted core, three corners, `make sweep` on the design with a MIM
+share of 0.07). At tt the model gives 0.21 % of THD at the BP output, 0.18 % of it second harmonic and
+0.10 % third, while the transistors give 0.35 %, with 0.28 % second and 0.19 % third harmonic. The other
+corners read alike. Before the MIM share fell from 0.26 to 0.07 the order was the other way round: the
+model read 0.44 % (0.43 % second harmonic) against the transistors' 0.21 % (0.09 % second, 0.17 % third).
 
-The model bench also prints HP a decade either side of f0. At 10 f0 the model reads 0.18 dB against
-1.10 dB on the transistors, and at f0/10 it reads -46.8 dB against -32.3 dB (tt). The transistors' HP
+The model bench also prints HP a decade either side of f0. At 10 f0 the model reads 0.16 dB against
+1.09 dB on the transistors, and at f0/10 it reads -44.6 dB against -32.3 dB (model bench, tt, extracted
+core). The transistors' HP
 carries the input loop's peaking above f0, its mirror's pole, and a null limited by the slope factors of
 its sinks and sources, none of which the model has (design review, findings M11, M13 and M14).
 
-We looked for the missing second-harmonic term and did not find it:
+On the earlier design, with a MIM share of 0.26, we looked for the second-harmonic term that the
+transistors lacked and did not find it:
 
 - In `model/terms.csv` the follower's tracking and the capacitance between the states are the two
   terms that raise BP's second harmonic most. Without them it falls from 0.43 % to 0.17 % and 0.28 %.
@@ -65,7 +68,7 @@ We looked for the missing second-harmonic term and did not find it:
 - Candidates not in the model: the slope factor's rise with current in the E cells and the expanders,
   the second-order input loop, and the follower's loop dynamics beyond its tracking.
 
-At m = 1.0 the model stops with a timestep too small: in the third period at tt (2.78 ms) and slow
-(3.3 ms), and in the eleventh at fast (9.11 ms). The BP state then swings by Q m/K = 1 and reaches zero
+At m = 1.0 the model stops with a timestep too small: in the fourth period at tt (3.13 ms) and slow
+(3.32 ms), and in the eighth at fast (6.55 ms). The BP state then swings by Q m/K = 1 and reaches zero
 in the linear domain, so the E+ currents into node 1 grow without bound. The transistors were not run
 there.
