@@ -573,10 +573,10 @@ channel on the same AC sweep. The model's f0 agrees with the transistors within 
 within 0.3 % at every corner (model bench, model against extracted core).
 
 The model parts from the transistors in distortion and in HP away from f0. At m = 0.5 and tt it gives
-0.44 % of THD at the BP output, 0.43 % of it second harmonic, against 0.21 % on the transistors with
-0.09 % second and 0.17 % third harmonic (``make sweep``, model against extracted core). Its BP and LP
-amplitudes lie 1.2 % to 1.9 % high and HP's 2.4 % to 3.0 % high. Its HP reads 0.18 dB at 10 f0 against
-1.10 dB, and -46.8 dB at f0/10 against -32.3 dB (model bench, tt). The input loop's second-order
+0.21 % of THD at the BP output, 0.18 % of it second harmonic, against 0.35 % on the transistors with
+0.28 % second and 0.19 % third harmonic (``make sweep``, model against extracted core). Its BP and LP
+amplitudes lie 1.5 % to 2.3 % high and HP's 2.4 % to 2.6 % high. Its HP reads 0.16 dB at 10 f0 against
+1.09 dB, and -44.6 dB at f0/10 against -32.3 dB (model bench, tt, extracted core). The input loop's second-order
 response, the HP mirror's pole and the slope factor's rise with current are not in the model. At
 m = 1.0 the BP state swings by Q m/K = 1, reaches zero in the linear domain, and the model stops in
 every corner. The model was not run under mismatch.
@@ -609,9 +609,10 @@ THD against modulation index
    sweep``, model), and the points at m = 0.5 are the transistors (thd bench, tt, slow and fast,
    extracted core).
 
-The transistor points are the THD row, 0.18 % to 0.24 % against a limit of 1 %. The model reads about
-twice as high and reaches 1 % near m = 0.8. Its distortion is mostly second harmonic, where the
-transistors' is mostly third. At m = 1.0 it stops in every corner, as stated under Verilog-A model.
+The transistor points are the THD row, 0.32 % to 0.39 % against a limit of 1 % (thd bench, tt, slow and
+fast, extracted core, ``make sweep``). The model reads about 0.6 of that and reaches 1 % between m = 0.8
+and m = 0.9. Both are mostly second harmonic. At m = 1.0 the model stops in every corner, as stated
+under Verilog-A model.
 
 f0 over temperature
 ~~~~~~~~~~~~~~~~~~~

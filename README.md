@@ -76,11 +76,12 @@ kit's KLayout deck and in Magic's full rules, and its LVS matches (`signoff run 
   2.1 uA for 0.2 ms at tt as the bias arrives (0.4 uA at fast).
 - Under mismatch the HP output at f0/10 reads -20.5 dB at worst over 30 samples (-32.3 dB nominal). No
   row holds it.
-- The crossings (ss and ff against the other passive corners and supplies, hot and cold) meet every row;
-  they are recorded in the [note on the crossings](doc/notes/crossings.md) (`make crossings`, outside CI).
-- The model's f0 agrees with the transistors within 0.13 % and its Q within 0.3 %. Its THD at m = 0.5
-  is about twice the transistors' and mostly second harmonic (0.44 % against 0.21 % at tt, where the
-  transistors' is mostly third). `model/sweep.csv` holds the sweep and `model/terms.csv` the model
+- Every bench was also run over the grid of 40 corners that the specification's ranges allow (process,
+  supply, temperature and passives), recorded in the [note on the crossings](doc/notes/crossings.md)
+  (`make crossings`, outside CI). f0 lies between 813.7 Hz and 1179.7 Hz there, 1.69 % inside its limit
+  at worst.
+- The model's BP THD at m = 0.5 is 0.21 % against the transistors' 0.35 % at tt, and both are mostly
+  second harmonic (`make sweep`, model against extracted core). `model/sweep.csv` holds the sweep and `model/terms.csv` the model
   without each of its terms (`make sweep`, outside CI); the [note on the model](doc/notes/model.md) holds
   the attempts and what the model leaves out.
 
