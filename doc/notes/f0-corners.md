@@ -103,8 +103,7 @@ of W = 26, L = 0.9 (6318 um2, about 19 pF). s is 0.069 at node 1 and 0.068 at no
 C2 are 22.95 pF and 23.28 pF, against 22.75 pF and 23.04 pF (core block bench, tt, extracted core). The
 slow-to-fast span fell from 1.44 to 1.37, but sf_cold and fs_hot still missed. The cost is in
 distortion: BP THD at m = 0.5 rose from 0.21 % to 0.35 % at tt, 0.39 % at slow and 0.32 % at fast (thd
-bench, extracted core, `make sweep` after attempt 7), against a limit of 1 %, because the gate's
-capacitance moves with the state's voltage.
+bench, extracted core, `make sweep` after attempt 7), against a limit of 1 %. Its cause was not taken apart.
 
 ### Attempt 6: the PTAT pair from one unit
 
