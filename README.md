@@ -157,11 +157,11 @@ measures each local loop's gain by Tian's method: the followers are cut at the c
 which stay schematic when the core is extracted, and the input loop at its integrator's input gate.
 
 Three planted faults are caught in CI. `tests/faults/damping_ratio.patch` doubles the damping current and
-must fail the Q row. `tests/faults/c2_array_short.patch` leaves C2's MIM array one square short in the
-schematic and the drawing alike. It has two entries: one must fail the f0 row, which it misses at fast
-(1228 Hz, ac bench, extracted core), and one the project's row model_f0_band, because the model's own f0
-then leaves the band at fast as well. Run by hand on a patched copy, the model bench at tt read C2 of
-20.2 pF against 22.2 pF and a model f0 of 1018 Hz against 973 Hz.
+must fail the Q row. `tests/faults/c2_array_short.patch` leaves one of the five rows of C2's native gate
+array out, in the schematic and the drawing alike. It has two entries: one must fail the f0 row, which it
+misses at fast (1299.7 Hz, ac bench, extracted core, on a patched copy), and one the project's row
+model_f0_band, because the model's own f0 then leaves the band at fast as well. Run by hand on a patched
+copy, the model bench at tt read C2 of 18.5 pF against 22.4 pF and a model f0 of 1064 Hz against 966 Hz.
 `tests/faults/layout_source_tap.patch` leaves out the contact that takes each source node out of its p-tap
 strip in `layout/core.py`, and must fail LVS.
 
