@@ -656,7 +656,7 @@ Core layout
 
 .. figure:: core_layout.png
 
-   The drawn core, 166 um x 170 um.
+   The drawn core, 166 um x 201 um.
 
 The two MIM arrays lie side by side with the native gate capacitors under the plates. Each node's E
 cells and follower reference units sit in a common-centroid row with a shorted dummy at each end, in

@@ -142,7 +142,7 @@ when it disagrees with the simulator's temperature.
 The f0 prediction is f0 = I_TEST/(100 x 2 pi x C x n x U_T), with C = 23.1 pF and n = 1.394, the node
 capacitance and the loop's effective slope factor at tt with the core extracted.
 
-The drawn core is 166 um x 170 um (`doc/core_layout.png`, made by `make picture`). Each node's E cells
+The drawn core is 166 um x 201 um (`doc/core_layout.png`, made by `make picture`). Each node's E cells
 and follower reference units sit in a common-centroid row with a shorted dummy at each end, in their own
 p-well over deep n-well. The native gate capacitors lie under the MIM plate, and the two MIM arrays sit
 side by side.
