@@ -658,9 +658,11 @@ Core layout
 
    The drawn core, 166 um x 201 um.
 
-The two MIM arrays lie side by side with the native gate capacitors under the plates. Each node's E
-cells and follower reference units sit in a common-centroid row with a shorted dummy at each end, in
-their own p-well over deep n-well. The p-well and deep n-well junctions are not extracted by Magic, so
+The native gate capacitors, five rows a node, lie under the VSS plate, with C1's and C2's MIM squares
+side by side over them and the followers' compensation squares outside. Each node's E cells and follower
+reference units sit in a common-centroid row with a shorted dummy at each end, in their own p-well over
+deep n-well. Node 2's E+ mirror is two W = 32, L = 4 pfets drawn as interdigitated fingers (AABBBBAA) with
+a shorted dummy at each end. The p-well and deep n-well junctions are not extracted by Magic, so
 they stand beside the core as the cell ``wells`` (the note on the well junctions).
 
 

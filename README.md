@@ -144,8 +144,9 @@ capacitance and the loop's effective slope factor at tt with the core extracted.
 
 The drawn core is 166 um x 201 um (`doc/core_layout.png`, made by `make picture`). Each node's E cells
 and follower reference units sit in a common-centroid row with a shorted dummy at each end, in their own
-p-well over deep n-well. The native gate capacitors lie under the MIM plate, and the two MIM arrays sit
-side by side.
+p-well over deep n-well. The native gate capacitors lie under the VSS plate, with C1's and C2's MIM
+squares side by side over them. Node 2's E+ mirror is drawn as interdigitated fingers with a dummy at each
+end.
 
 ## Verification
 
