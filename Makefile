@@ -4,7 +4,8 @@ CONFIG := signoff/spilda.toml
 BENCHES := ac thd dr testmode idd startup loop function
 BLOCKS := core_block log_in_block ptat_block
 CROSSINGS = $(shell $(PYTHON) crossings/grid.py --names | tr ' ' ,)
-CROSSING_BENCHES ?= $(BENCHES) $(BLOCKS)
+# dr takes about 20 minutes a corner on one core, so it is judged at the locked corners only
+CROSSING_BENCHES ?= $(filter-out dr,$(BENCHES)) $(BLOCKS)
 JOBS ?= 6
 
 .PHONY: setup sim blocks crossings test unit signoff clean
