@@ -13,7 +13,8 @@ goes as 1/(R C) times smaller terms. The design that meets the row over the whol
 f0 now lies between 813.7 Hz and 1179.7 Hz over the 40 points of the grid, 1.69 % inside the limit at
 worst (ac bench, extracted core, `make crossings`, the note on the crossings). At the five locked corners it
 reads 968.0 Hz (tt), 813.7 Hz (slow), 1178.7 Hz (fast), 816.0 Hz (sf_cold) and 1179.7 Hz (fs_hot) (ac
-bench, extracted core, run `build/sim/centred_ac`; the sign-off figures are in the README).
+bench, extracted core, run `build/sim/centred_ac`; the sign-off figures are in the README). Q reads 2.066,
+2.072, 2.059, 2.063 and 2.073 at the same corners in the same run.
 
 ## Budget
 
