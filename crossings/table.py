@@ -32,7 +32,10 @@ def figures(runs, corner):
 
 
 def rows(runs, benches):
-    """The row tables that signoff wrote for each bench over the grid, one table with the bench named."""
+    """The row tables that signoff wrote for each bench over the grid, one table with the bench named.
+
+    A block bench whose figures no row judges gets a line that says so.
+    """
     lines = ["| Bench " + ROWS_HEADER, "|---" * 9 + "|"]
     for bench in benches:
         path = Path(runs) / bench / "spec" / "table.md"
@@ -43,7 +46,7 @@ def rows(runs, benches):
             raise ValueError(f"{path}: the first line is not signoff's row header")
         found = [line for line in body[2:] if line.startswith("|")]
         if not found:
-            raise ValueError(f"{path} holds no rows")
+            found = ["| no row judges this bench | | | | | | | |"]
         lines += [f"| {bench} {line}" for line in found]
     return "\n".join(lines)
 

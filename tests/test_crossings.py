@@ -102,3 +102,9 @@ def test_garbled_row_table_fails(tmp_path):
     (tmp_path / "ac" / "spec" / "table.md").write_text("| Name | Value |\n|---|---|\n| f0 | 1 |\n")
     with pytest.raises(ValueError):
         table.rows(tmp_path, ["ac"])
+
+
+def test_bench_without_rows_says_so(tmp_path):
+    (tmp_path / "core_block" / "spec").mkdir(parents=True)
+    (tmp_path / "core_block" / "spec" / "table.md").write_text(table.ROWS_HEADER + "\n|---|---|---|---|---|---|---|---|\n")
+    assert "| core_block | no row judges this bench |" in table.rows(tmp_path, ["core_block"])
