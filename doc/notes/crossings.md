@@ -102,8 +102,8 @@ five locked corners only (the sign-off run).
   ramp was still running after 24 minutes, where the other 39 points take 1.5 to 3 minutes, and it was
   stopped by hand, so both function rows read "not measured" over the grid. A copy of the same deck
   reached 150 us in 25 s, with both states held near VREF by the preset and the PTAT up, but copies run
-  to 50 us and to 1 ms did not finish within several minutes, so the slowdown lies in the simulator's
-  time steps early in the ramp and not in a settled state of the circuit. The startup bench, which runs
+  to 50 us and to 1 ms did not finish within several minutes, which points to the simulator's
+  time steps early in the ramp rather than to a settled state of the circuit. The startup bench, which runs
   the same ramp with a 10 us step limit where the function bench has 5 us, settles at that point. Over the
   other 39 points the function bench's BP gain lies between -2.10 dB (ss, 1.62 V, 0 C, high) and -0.66 dB
   (ss, 1.62 V, 0 C, low), inside the -6 dB to 3 dB of the function row. The point stays listed in the open
