@@ -4,7 +4,7 @@ Spilda datasheet
 Spilda is one channel of an acoustic wake-up filter bank for a wearable audio chip on SKY130. It is a
 second-order log-domain band-pass filter centred at 1 kHz with Q = 2. It takes a signal current at IIN
 and delivers LP, BP and HP sink currents at the same time, each with unity gain in its pass band. The
-channel carries its own PTAT bias and start-up. The whole channel draws 203 nA at tt with the test mode off
+channel carries its own PTAT bias and start-up. The whole channel draws 201 nA at tt with the test mode off
 (idd bench, tt, extracted core).
 
 This note is for the designer who places the channel in the bank. Every figure names its bench, corner
@@ -127,7 +127,7 @@ Ports
    * - VDD
      - supply
      - 1.62 V to 1.98 V
-     - Supply. 203 nA at tt with TEST_EN low (idd bench, tt, extracted core).
+     - Supply. 201 nA at tt with TEST_EN low (idd bench, tt, extracted core).
    * - VSS
      - supply
      - 0 V
@@ -167,10 +167,12 @@ next stage must take a DC part of I_O or 2 I_O as well as the signal.
 Electrical characteristics
 --------------------------
 
-The figures come from the last sign-off runs of the channel and of the drawn core. The corners are tt
-(tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C), each
-with the PTAT resistor's coefficient applied at the corner's temperature. Minimum and maximum are taken
-over the three corners, with the corner that gives them in parentheses, and typical is tt. Mismatch
+The figures come from the sign-off runs of the channel and of the drawn core in the `.ci/run` of commit
+b974df5 on a clean clone. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C), fast
+(ff, 1.98 V, 70 C, low R and C), sf_cold (sf, 1.62 V, 0 C, high R and C) and fs_hot (fs, 1.98 V, 70 C, low
+R and C), each with the PTAT resistor's coefficient applied at the corner's temperature. Minimum and
+maximum are taken over the five corners, with the corners that give them in parentheses, and typical is
+tt. Mismatch
 figures come from 30 seeded samples at tt. Every limit is the specification's, except the rows marked
 (project), which are the project's own. A stretch row gates nothing.
 
@@ -190,30 +192,30 @@ Filter
      - Run
    * - f0 (Hz)
      - BP peak
-     - 818 (slow)
-     - 974
-     - 1178 (fast)
+     - 813.7 (slow)
+     - 968.0
+     - 1179.7 (fs_hot)
      - 800 to 1200
      - ac, extracted core
    * - Q
      - BP, from the half-power points
-     - 2.08
-     - 2.08
-     - 2.08
+     - 2.059 (fast)
+     - 2.066
+     - 2.073 (fs_hot)
      - 1.6 to 2.4
      - ac, extracted core
    * - f0 mismatch, sigma/mean
      - 30 samples at tt
      -
-     - 0.021
+     - 0.0152
      -
      - at most 0.05
      - ac, tt, extracted core
    * - BP peak gain (dB)
      - at f0
-     - 0.41 (fast)
-     - 0.44
-     - 0.45 (slow)
+     - 0.23 (fast)
+     - 0.27
+     - 0.31 (slow, fs_hot)
      - -1.5 to 1.5 (stretch)
      - ac, extracted core
    * - LP gain (dB)
@@ -225,30 +227,30 @@ Filter
      - ac, extracted core
    * - HP gain (dB)
      - at 10 f0
-     - 0.96 (slow)
-     - 1.10
-     - 1.27 (fast)
+     - 0.95 (slow)
+     - 1.09
+     - 1.25 (fast)
      - -1.5 to 1.5 (project)
      - ac, extracted core
    * - HP rejection (dB)
      - at f0/10
-     - -32.5 (slow)
+     - -32.6 (slow)
      - -32.3
      - -31.1 (fast)
      - at most -26 (project)
      - ac, extracted core
    * - LP rejection (dB)
      - at 10 f0
-     - -40.5 (slow)
-     - -40.3
-     - -40.1 (fast)
+     - -41.2 (slow)
+     - -41.0
+     - -40.7 (fast)
      - at most -26 (project)
      - ac, extracted core
    * - HP DC part over I_O
      - operating point
-     - 2.01 (tt, slow)
-     - 2.01
-     - 2.02 (fast)
+     - 2.07 (sf_cold)
+     - 2.08
+     - 2.09 (fast, fs_hot)
      - at least 1.5 (project)
      - ac, extracted core
    * - LP and HP shape misses
@@ -282,31 +284,31 @@ Linearity and noise
      - Run
    * - THD (%)
      - BP output, m = 0.5 at the measured f0
-     - 0.18 (fast)
-     - 0.21
-     - 0.24 (slow)
+     - 0.32 (fast)
+     - 0.35
+     - 0.40 (fs_hot)
      - at most 1
      - thd, extracted core
    * - Clip margin
      - least output current over its DC part, any output, m = 0.5 at f0
-     - 0.48 (tt, slow)
-     - 0.48
-     - 0.49 (fast)
+     - 0.47 (slow)
+     - 0.49
+     - 0.49 (tt, fast, fs_hot)
      - at least 0.2 (project)
      - thd, extracted core
    * - Dynamic range (dB), estimate
      - BP rms at 1 % THD over .noise output noise, 100 Hz to 10 kHz
-     - 45.7 (slow)
-     - 46.2
+     - 45.3 (slow)
+     - 46.1
      - 46.8 (fast)
      - at least 40
      - dr, extracted core
    * - Dynamic range, stretch (dB)
      - as above
-     - 45.7 (slow)
-     - 46.2
+     - 45.3 (slow)
+     - 46.1
      - 46.8 (fast)
-     - at least 46 (stretch), missed at slow
+     - at least 46 (stretch), missed at slow and sf_cold
      - dr, extracted core
    * - THD, model (%)
      - BP output, m = 0.5 at the model's own f0
@@ -332,16 +334,16 @@ Test current
      - Run
    * - f0 prediction error (%)
      - I_TEST at 0.9 V with nominal C and n, against the measured f0
-     - 0.09 (tt)
-     - 0.09
-     - 0.54 (slow)
+     - 0.07 (tt)
+     - 0.07
+     - 2.73 (slow)
      - at most 10
      - testmode, extracted core
    * - f0 prediction error, core configuration (%)
      - as above, judged with the drawn core's DRC and LVS
-     - 0.09 (tt)
-     - 0.09
-     - 0.54 (slow)
+     - 0.07 (tt)
+     - 0.07
+     - 2.73 (slow)
      - at most 10
      - testmode, extracted core
    * - f0 shift with TEST_EN high (%)
@@ -369,57 +371,57 @@ Supply, start-up and stability
    * - Supply current (nA)
      - TEST_EN low, no input signal
      -
-     - 203
+     - 201
      -
      - at most 300
      - idd, tt, extracted core
    * - PTAT start-up (ms)
      - after a 100 us supply ramp
-     - 0.27 (fast)
+     - 0.26 (fast)
      - 0.29
-     - 0.32 (slow)
+     - 0.33 (slow, sf_cold)
      - at most 5
      - startup, extracted core
    * - States settled (ms)
      - both states within 5 mV of their final value, after the ramp
-     - 0.91 (fast)
-     - 1.19
-     - 2.77 (slow)
+     - 0.98 (fast)
+     - 1.14
+     - 2.79 (sf_cold)
      - at most 5 (project)
      - startup, extracted core
    * - States settled, mismatch (ms)
      - as above, worst of 30 samples at tt
      -
      -
-     - 2.45
+     - 1.70
      - at most 5, every sample (project)
      - startup, tt, extracted core
    * - Phase margin (deg)
      - worst local loop (source-node followers, input loop)
-     - 64.9 (fast)
-     - 67.3
-     - 69.4 (slow)
+     - 64.7 (fast)
+     - 67.2
+     - 69.3 (slow)
      - at least 45
      - loop, extracted core
    * - Function, tt (dB)
      - BP gain, 1 kHz tone of 1.2 nA peak after a supply ramp
      -
-     - 0.38
+     - 0.19
      -
      - -2 to 2
      - function, tt, extracted core
    * - Function (dB)
      - as above
-     - -1.88 (slow)
-     - 0.38
-     - 0.38 (tt)
+     - -2.10 (slow, sf_cold)
+     - 0.19
+     - 0.19 (tt)
      - -6 to 3
      - function, extracted core
    * - Resistor coefficient error (%)
      - R(temp_c)/R(25 C) against the kit's coefficient
      - 0.0001 (tt)
      - 0.0001
-     - 0.0021 (fast)
+     - 0.0021 (fast, fs_hot)
      - at most 1 (project)
      - ptat_block, schematic
 
@@ -439,38 +441,39 @@ Model
      - Run
    * - Model f0 error (%)
      - Verilog-A model against the transistors, same AC sweep
-     - 0.10 (fast)
-     - 0.12
-     - 0.13 (slow)
+     - 0.19 (fast)
+     - 0.21
+     - 0.24 (slow)
      - at most 3
      - model, model against extracted core
    * - Model f0 (Hz)
      - the model's own BP peak
-     - 817 (slow)
-     - 973
-     - 1177 (fast)
+     - 812 (slow)
+     - 966
+     - 1177 (fast, fs_hot)
      - 800 to 1200 (project)
      - model, model
    * - Model Q
      - as above
-     - 2.082 (fast)
-     - 2.087
-     - 2.089 (slow)
+     - 2.067 (fast)
+     - 2.074
+     - 2.081 (slow, fs_hot)
      - none
      - model, model
 
-The followers' loops set the phase-margin row. The input loop reads 80.0 deg at tt, 81.5 deg at slow
-and 78.0 deg at fast (loop bench, extracted core, the note on the input loop read through a
-right-half-plane pair). The function bench plays a fixed 1 kHz tone, so its BP gain falls at slow and
-fast, where f0 moves away from 1 kHz.
+The followers' loops set the phase-margin row. The input loop reads 80.0 deg at tt, 81.5 deg at slow,
+78.0 deg at fast, 79.5 deg at sf_cold and 80.0 deg at fs_hot (loop bench, extracted core, the note on
+the input loop read through a right-half-plane pair). The function bench plays a fixed 1 kHz tone, so
+its BP gain falls at the other corners, where f0 moves away from 1 kHz.
 
 The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and its LVS
 matches (core configuration).
 
-Block figures at tt, from the block benches with the core extracted: C1 = 22.8 pF and C2 = 23.0 pF,
-each 5.8 pF of MIM and 14.6 pF of native gate plus the other gates and wiring. The source nodes sit at
-67 mV, and the inversion coefficient is at most 0.001 for the grounded units and 0.00014 for the E cells.
-I_P is 5.07 nA.
+Block figures at tt, from the block benches with the core extracted (``make blocks``): C1 = 22.95 pF and
+C2 = 23.27 pF, each 1.59 pF of MIM and about 19 pF of native gate plus the other gates and wiring. The
+source nodes sit at 67 mV and 66 mV, and the inversion coefficient is at most 0.0011 for the grounded
+units and 0.00014 for the E cells. C_in/C is 0.0145 at the input node with the bench's 0.3 pF. I_P is
+5.03 nA.
 
 
 Test mode
@@ -501,57 +504,49 @@ The channel keeps filtering while TEST_EN is high. f0 moves by less than 0.001 %
 corner, extracted core), because the test mirror's gate stays biased from its own copy of 2 I_O and
 TEST_EN switches only the drain. The supply current rises by the test current while it is enabled.
 
-Accuracy of the prediction (testmode bench, extracted core, no mismatch):
+Accuracy of the prediction (testmode bench, extracted core, no mismatch; the locked corners from the
+sign-off run, the grid from ``make crossings``):
 
 .. list-table::
    :header-rows: 1
    :widths: 30 16 16 38
 
-   * - Corner or crossing
+   * - Corner or grid point
      - Process, VDD, temp
      - Res, cap
      - Error (%)
    * - tt
      - tt, 1.8 V, 27 C
      - nominal
-     - 0.09
+     - 0.07
    * - slow
      - ss, 1.62 V, 0 C
      - high, high
-     - 0.54
+     - 2.73
    * - fast
      - ff, 1.98 V, 70 C
      - low, low
-     - 0.14
-   * - slow_cold_high_supply
-     - ss, 1.98 V, 0 C
+     - 2.56
+   * - sf_cold
+     - sf, 1.62 V, 0 C
      - high, high
-     - 3.33
-   * - fast_hot_low_supply
-     - ff, 1.62 V, 70 C
+     - 0.42
+   * - fs_hot
+     - fs, 1.98 V, 70 C
      - low, low
-     - 2.62
-   * - ss_low_rc
+     - 0.31
+   * - ss_1v62_0c_low, the grid's worst
      - ss, 1.62 V, 0 C
      - low, low
-     - 6.44
-   * - ff_high_rc
+     - 4.31
+   * - ff_1v98_70c_high
      - ff, 1.98 V, 70 C
      - high, high
-     - 6.76
-   * - slow_hot
-     - ss, 1.62 V, 70 C
-     - high, high
-     - 0.93
-   * - fast_cold
-     - ff, 1.98 V, 0 C
-     - low, low
-     - 0.48
+     - 4.28
 
-The crossings come from one run of every bench at each crossing (the note on the crossings), made just
-before the channel's wire loads were cut to the routes between blocks, a change that moved f0 by 0.1 %.
-The error is largest with the passives crossed against the transistors (ss_low_rc and ff_high_rc). The
-prediction was not run under mismatch, and the silicon terms under Limitations are not in these
+Over the 40 points of the grid the error lies between 0.15 % and 4.31 % (the note on the crossings). It
+is largest where the process and the passives pull f0 apart, ss with low R and C and ff with high R and
+C. The prediction was not run under mismatch, and the silicon terms under Limitations are not in these
 figures.
 
 
@@ -598,7 +593,7 @@ Responses
    BP, LP and HP responses at tt, slow and fast (ac bench, extracted core).
 
 The BP output peaks at f0, the LP output passes below f0 and the HP output above it. The spread of f0
-between the corners is the row f0 above (818 Hz to 1178 Hz).
+between the corners is the row f0 above (813.7 Hz to 1179.7 Hz over the five corners).
 
 THD against modulation index
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -688,21 +683,23 @@ Limitations
   0 C, high R and C) and 1179.7 Hz (fs, 1.98 V, 70 C, low R and C), 1.69 % inside the limit at worst (ac
   bench, extracted core, ``make crossings``). A threshold gap 3.3 mV away from the kit's uses that up.
 - The grid is run without mismatch.
-- Mismatch was run only at tt. Under mismatch the HP output at f0/10 reads -20.5 dB at worst over 30
-  samples, -30.0 dB on average with a spread (one sigma) of 7.0 dB, against -32.3 dB nominal (ac bench, tt,
-  extracted core). The worst sample would miss the project's -26 dB row, which is judged only at the
-  nominal corners. The HP null spread is recorded, not gated. Its cause is the slope factor's rise with
+- Mismatch was run only at tt. Under mismatch the HP output at f0/10 reads -23.3 dB at worst over 30
+  samples, -31.7 dB on average with a spread (one sigma) of 6.1 dB, against -32.3 dB nominal (ac bench, tt,
+  extracted core, ``make plots``). The worst sample would miss the project's -26 dB row, which is judged
+  only at the nominal corners. The HP null spread is recorded, not gated. Its cause is the slope factor's rise with
   current density (the note on the slope factor).
-- The HP output sinks a pulse at power-up, about 2.1 uA for 0.2 ms at tt and 0.4 uA at fast (startup
-  bench, extracted core), as the bias arrives. It comes from the HP expander on the input loop's v_in,
+- The HP output sinks a pulse at power-up, up to 2.1 uA at tt, 0.22 uA at fast and 0.16 uA at sf_cold
+  (startup bench, extracted core), as the bias arrives. It comes from the HP expander on the input loop's v_in,
   which winds up before the cascode line rises (the note on channel start-up). The next stage must
   tolerate it.
 - The state preset was studied for supply ramps of 10 us to 1 ms (startup bench, schematic, the note on
   channel start-up). The sign-off benches use a 100 us ramp.
 - The output compliance was not swept. Every bench loads the outputs with a pfet diode to VDD. ITEST was
   judged only with the pad at 0.9 V.
-- The supply-current limit applies at tt alone. At the crossings the highest figure is 265.6 nA at ff,
-  1.62 V and 70 C (idd bench, extracted core).
+- The supply-current limit applies at tt alone. Over the grid the highest figure is 278.1 nA at ff,
+  1.98 V and 70 C with low R and C (idd bench, extracted core, ``make crossings``).
+- The function bench did not finish at one grid point (sf, 1.98 V, 70 C, low R and C) and is listed as
+  open there (the note on the crossings). dr was not run over the grid.
 - The well junctions beside the core are fixed capacitances at the tt operating bias. Their leakage and
   their change with the corner are left out.
 - The function bench's tone is fixed at 1.2 nA peak, a quarter of an I_O of 4.8 nA, while I_P at tt is
