@@ -664,8 +664,9 @@ they stand beside the core as the cell ``wells`` (the note on the well junctions
 Limitations
 -----------
 
-- The stretch dynamic range of 46 dB is missed at slow, at 45.7 dB (dr bench, slow, extracted core).
-  tt reads 46.2 dB and fast 46.8 dB. The binding row of 40 dB is met at every corner.
+- The stretch dynamic range of 46 dB is missed at slow, at 45.3 dB, and at sf_cold, at 45.6 dB (dr
+  bench, extracted core). tt reads 46.1 dB, fast 46.8 dB and fs_hot 46.6 dB. The binding row of 40 dB is
+  met at every corner.
 - The dynamic range is an estimate. Its noise is ngspice's .noise, to which the dr bench adds the PTAT
   resistor's thermal noise, because .noise leaves it out of the kit's behavioural resistor body. The
   devices are silent in transient. We expect the PTAT's noise to modulate f0 more than it adds to the
