@@ -699,8 +699,8 @@ Limitations
   judged only with the pad at 0.9 V.
 - The supply-current limit applies at tt alone. Over the grid the highest figure is 278.1 nA at ff,
   1.98 V and 70 C with low R and C (idd bench, extracted core, ``make crossings``).
-- The function bench did not finish at one grid point (sf, 1.98 V, 70 C, low R and C) and is listed as
-  open there (the note on the crossings). dr was not run over the grid.
+- dr was not run over the grid, because it takes about 20 minutes a point. It is judged at the five
+  locked corners.
 - The well junctions beside the core are fixed capacitances at the tt operating bias. Their leakage and
   their change with the corner are left out.
 - The function bench's tone is fixed at 1.2 nA peak, a quarter of an I_O of 4.8 nA, while I_P at tt is

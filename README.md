@@ -79,7 +79,7 @@ on 8 cores: 17 s to install, 6 s of unit tests, 1588 s for the channel and 107 s
   2.1 uA at tt as the bias arrives (0.22 uA at fast, 0.16 uA at sf_cold).
 - Under mismatch the HP output at f0/10 reads -23.3 dB at worst over 30 samples (-32.3 dB nominal, ac
   bench, tt, extracted core, `make plots`). No row holds it.
-- Every bench was also run over the grid of 40 corners that the specification's ranges allow (process,
+- Every bench but dr was also run over the grid of 40 corners that the specification's ranges allow (process,
   supply, temperature and passives), recorded in the [note on the crossings](doc/notes/crossings.md)
   (`make crossings`, outside CI). f0 lies between 813.7 Hz and 1179.7 Hz there, 1.69 % inside its limit
   at worst.
@@ -101,8 +101,7 @@ script, Magic and Netgen for the extraction and LVS, and `signoff`, the sign-off
 drawn core's DRC and LVS. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, with its reason. The last runs of both
 configurations ended SIGNOFF PASS; the stretch DR row, which gates nothing, is printed as missed at slow
-and sf_cold and stands in `signoff/pending`, as does the function bench at one point of the corner grid
-outside CI (the note on the crossings).
+and sf_cold and stands in `signoff/pending`.
 
 ```
 make setup      # the Python packages that the benches, tests and plots import

@@ -76,8 +76,8 @@ Every row over the grid, as signoff judged it:
 | startup | PTAT bias start-up time after a supply ramp | at most 5 | 0.34771 | ms | ss_1v62_70c_high | 0.24975 | 0.34771 | met on the schematic |
 | startup | both states within 5 mV of their final value after the supply ramp ends, at every corner | at most 5 | 2.7864 | ms | sf_1v62_0c_high | 0.86184 | 2.7864 | met on the schematic |
 | loop | phase margin of the worst local feedback loop (source-node followers, input compressor) | at least 45 | 64.639 | deg | ff_1v62_70c_low | 64.639 | 69.437 | met on the schematic |
-| function | whole channel from a supply ramp, 1 kHz tone at modulation index 0.25, BP output gain | at least -2, at most 2 |  | dB |  |  |  | not measured |
-| function | whole channel from a supply ramp, 1 kHz tone at modulation index 0.25, BP output gain | at least -6, at most 3 |  | dB |  |  |  | not measured |
+| function | whole channel from a supply ramp, 1 kHz tone at modulation index 0.25, BP output gain | at least -2, at most 2 | -2.1227 | dB | ss_1v62_0c_high | -2.1227 | -0.64505 | missed on the schematic |
+| function | whole channel from a supply ramp, 1 kHz tone at modulation index 0.25, BP output gain | at least -6, at most 3 | -0.64505 | dB | ss_1v62_0c_low | -2.1227 | -0.64505 | met on the schematic |
 | core_block | no row judges this bench | | | | | | | |
 | log_in_block | no row judges this bench | | | | | | | |
 | ptat_block | PTAT resistor R(temp_c)/R(25 C) against the kit's own coefficient at the simulator's temperature | at most 1 | 0.0023294 | % | ss_1v62_70c_high | 0.0011451 | 0.0023294 | met on the schematic |
@@ -98,13 +98,12 @@ five locked corners only (the sign-off run).
   1.62 V, 0 C with low passives, inside its 10 %.
 - Every other row is met at every point where it was measured. The supply current reaches 278.1 nA at ff,
   1.98 V, 70 C with low passives, under the 300 nA that the specification sets at tt.
-- The function bench did not finish at sf, 1.98 V, 70 C with low passives. Its transient from the supply
-  ramp was still running after 24 minutes, where the other 39 points take 1.5 to 3 minutes, and it was
-  stopped by hand, so both function rows read "not measured" over the grid. A copy of the same deck
-  reached 150 us in 25 s, with both states held near VREF by the preset and the PTAT up, but copies run
-  to 50 us and to 1 ms did not finish within several minutes, which points to the simulator's
-  time steps early in the ramp rather than to a settled state of the circuit. The startup bench, which runs
-  the same ramp with a 10 us step limit where the function bench has 5 us, settles at that point. Over the
-  other 39 points the function bench's BP gain lies between -2.10 dB (ss, 1.62 V, 0 C, high) and -0.66 dB
-  (ss, 1.62 V, 0 C, low), inside the -6 dB to 3 dB of the function row. The point stays listed in the open
-  items until the bench finishes there.
+- The function bench first stalled at sf, 1.98 V, 70 C with low passives. Its transient from the supply
+  ramp was still running after 24 minutes, where the other 39 points took 1.5 to 3 minutes, and it was
+  stopped by hand. A copy of the same deck reached 150 us in 25 s, but copies run to 50 us and to 1 ms did
+  not finish within several minutes, which pointed to the simulator's time steps early in the ramp. With
+  the startup bench's step limit of 10 us in place of 5 us the copy finished in 52 s, so the function bench
+  now takes 10 us, and its 40 points were run again (the function rows above). Its BP gain lies between
+  -2.12 dB (ss, 1.62 V, 0 C, high) and -0.65 dB (ss, 1.62 V, 0 C, low), inside the -6 dB to 3 dB of the
+  function row. The function_tt row, which the specification sets at tt alone, reads as missed at two
+  points because a grid run judges every row at every point.
