@@ -168,7 +168,7 @@ Electrical characteristics
 --------------------------
 
 The figures come from the sign-off runs of the channel and of the drawn core in the `.ci/run` of commit
-b974df5 on a clean clone. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C), fast
+5c01974 on a clean clone. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C), fast
 (ff, 1.98 V, 70 C, low R and C), sf_cold (sf, 1.62 V, 0 C, high R and C) and fs_hot (fs, 1.98 V, 70 C, low
 R and C), each with the PTAT resistor's coefficient applied at the corner's temperature. Minimum and
 maximum are taken over the five corners, with the corners that give them in parentheses, and typical is
@@ -406,15 +406,15 @@ Supply, start-up and stability
    * - Function, tt (dB)
      - BP gain, 1 kHz tone of 1.2 nA peak after a supply ramp
      -
-     - 0.19
+     - 0.18
      -
      - -2 to 2
      - function, tt, extracted core
    * - Function (dB)
      - as above
-     - -2.10 (slow, sf_cold)
-     - 0.19
-     - 0.19 (tt)
+     - -2.12 (slow, sf_cold)
+     - 0.18
+     - 0.18 (tt)
      - -6 to 3
      - function, extracted core
    * - Resistor coefficient error (%)

@@ -49,8 +49,8 @@ the Verilog-A model with the channel on the same AC sweep.
 | idd | at most 300 nA | 201 |  |  |  |  | idd | met |
 | startup | at most 5 ms | 0.29 | 0.33 | 0.26 | 0.33 | 0.27 | startup | met |
 | loop_stability | at least 45 deg | 67.2 | 69.3 | 64.7 | 69.2 | 64.9 | loop | met |
-| function_tt | -2 to 2 dB | 0.19 |  |  |  |  | function | met |
-| function | -6 to 3 dB | 0.19 | -2.10 | -1.42 | -2.10 | -1.37 | function | met |
+| function_tt | -2 to 2 dB | 0.18 |  |  |  |  | function | met |
+| function | -6 to 3 dB | 0.18 | -2.12 | -1.40 | -2.12 | -1.36 | function | met |
 | model_f0 | at most 3 % | 0.21 | 0.24 | 0.19 | 0.22 | 0.21 | model | met |
 | startup_states | at most 5 ms, every sample | 1.70 (worst of 30) |  |  |  |  | startup, 30 samples | met |
 | startup_states_corners | at most 5 ms | 1.14 | 2.78 | 0.98 | 2.79 | 1.02 | startup | met |
@@ -68,8 +68,8 @@ the Verilog-A model with the channel on the same AC sweep.
 
 The rows from startup_states down are the project's own. The drawn core has zero DRC errors in the
 kit's KLayout deck and in Magic's full rules, and its LVS matches (`signoff run signoff/core.toml`). Both
-configurations ended SIGNOFF PASS in the `.ci/run` of commit b974df5 on a clean clone, which took 1721 s
-on 8 cores: 17 s to install, 6 s of unit tests, 1588 s for the channel and 107 s for the core.
+configurations ended SIGNOFF PASS in the `.ci/run` of commit 5c01974 on a clean clone, which took 1733 s
+on 8 cores: 14 s to install, 4 s of unit tests, 1605 s for the channel and 107 s for the core.
 
 - The DR estimate includes the PTAT resistor's thermal noise, which ngspice's .noise leaves out of the
   kit's behavioural resistor body. The dr bench adds it beside the body.
