@@ -45,7 +45,7 @@ XCY2 IB2 VSS sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF, 70 deg against the s
 XMI4 D4 VBP S2 S2 sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.6 as=18.6 pd=129 ps=129
 XMK4 P2 VCN D4 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=17 ps=17
 * f0 and Q go as the root of this mirror's gain, so each side is 128 um2 (four W = 8 fingers) to match
-* the E cells; its pole falls to about 30 kHz
+* the E cells; its pole falls to about 25 kHz
 XMP3 P2 P2 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=4.64 as=6.96 pd=34 ps=51
 XMP4 Q2 P2 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=4.64 as=6.96 pd=34 ps=51
 XMQ4 VLP VCP Q2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.3 as=2.3 pd=17 ps=17

@@ -81,7 +81,7 @@ def replace(note, text):
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--runs", default="build/crossings")
-    parser.add_argument("--benches", default="ac testmode")
+    parser.add_argument("--benches", default=" ".join(FIGURES))
     parser.add_argument("--note", default="doc/notes/crossings.md")
     args = parser.parse_args()
     benches = args.benches.split()
