@@ -8,7 +8,10 @@ LAYERS = {
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
     "npc": (95, 20), "hvi": (75, 20), "lvtn": (125, 44), "hvntm": (125, 20), "lvid": (81, 60),
 }
-LABEL = {"met2": (69, 5), "met3": (70, 5)}
+LABEL = {"met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PIN = {"met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+FILL = {(22, 24): ("diff", "tap", "poly"), (62, 24): ("met1",), (105, 52): ("met2",), (107, 24): ("met3",), (112, 4): ("met4",),
+        (117, 4): ()}  # fill-block layers, and the drawn layers each one leaves clear
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -19,12 +22,24 @@ def nm(value):
     return int(round(value * 200)) * 5
 
 
+def box(layer, x1, y1, x2, y2):
+    cell.shapes(layout.layer(*layer)).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
 def rect(name, x1, y1, x2, y2):
-    cell.shapes(layout.layer(*LAYERS[name])).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+    box(LAYERS[name], x1, y1, x2, y2)
 
 
 def label(name, text, x, y):
     cell.shapes(layout.layer(*LABEL[name])).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+
+
+def port(name, text, x, y, edge, width=0.5):
+    """A run from x out to the block's side at x = edge, with the pin and label on its last micron."""
+    rect(name, x, y - width / 2, edge, y + width / 2)
+    inner = edge + 1.0 if edge < x else edge - 1.0
+    box(PIN[name], edge, y - width / 2, inner, y + width / 2)
+    label(name, text, (edge + inner) / 2, y)
 
 
 def ring(name, x1, y1, x2, y2, width):
@@ -296,7 +311,8 @@ def main(path):
     units_2 = "RARRBR" + "RBRRAR"
     nets_1 = {"R": ("VBP", "IB1"), "A": ("VIN", "D1"), "B": ("VREF", "D2"), "C": ("VLP", "VBP")}
     nets_2 = {"R": ("VLP", "IB2"), "A": ("VBP", "D4"), "B": ("VREF", "VLP")}
-    gates = {"VBP": -1.75, "VLP": -2.75, "VREF": -3.75, "VIN": -4.75}
+    gates = {"VBP": -1.75, "VLP": -3.75, "VREF": -4.75, "VIN": -5.75}
+    y_shield = -2.75  # VSS between the two states
     drains_1 = {"IB1": -28.5, "VBP": -29.5, "D1": -30.5, "D2": -31.5}
     drains_2 = {"IB2": -28.5, "VLP": -29.5, "D4": -30.5}
     span_1 = (2 * len(units_1) + 2) * 2.29 + 0.29
@@ -309,6 +325,7 @@ def main(path):
     x_vbp, x_vlp = -5.5, 5.5
     x_ib1, x_ib2 = -80.5, 80.5
     x_vdd_1, x_vdd_2 = -82.5, 82.5
+    x_left, x_right = x_vdd_1 - 0.5, x_vdd_2 + 0.5  # the block's sides, where the ports come out
 
     # GATE TRACKS ABOVE THE WELLS
     def ends(row, units, nets, net, of_gate=True):
@@ -318,11 +335,15 @@ def main(path):
                 found += [row.fingers[2 * k + 1], row.fingers[2 * k + 2]] if of_gate else [row.columns[2 * k + 2]]
         return found
 
-    for net in ("VBP", "VLP", "VREF"):
+    for net, edge in (("VBP", x_left), ("VLP", x_right), ("VREF", x_left)):
         found = ends(row_1, units_1, nets_1, net) + ends(row_2, units_2, nets_2, net)
         track(min(found), max(found), gates[net])
-    track(row_1.x0, max(ends(row_1, units_1, nets_1, "VIN")), gates["VIN"])
-    label("met2", "VIN", row_1.x0 + 1.0, gates["VIN"])
+        port("met2", net, min(found) if edge < 0 else max(found), gates[net], edge)
+    port("met2", "VIN", max(ends(row_1, units_1, nets_1, "VIN")), gates["VIN"], x_left)
+
+    # VSS shield, clear of the ports at the sides
+    track(x_left + 2.0, x_right - 2.0, y_shield)
+    via2(0.0, y_shield)
 
     # DRAIN TRACKS BELOW THE WELLS
     for row, units, nets, drains, risers in ((row_1, units_1, nets_1, drains_1, {"IB1": x_ib1, "VBP": x_vbp}),
@@ -351,8 +372,9 @@ def main(path):
         four_fingers(sink, source_track, gate_track)
         track(sink.columns[0], sink.columns[4], source_track)
         track(sink.fingers[0], sink.fingers[3], gate_track)
-        label("met2", source_net, middle - 1.0, source_track)
-        label("met2", gate_net, middle + 1.0, gate_track)
+        outer = 0 if middle < 0 else -1
+        port("met2", source_net, sink.columns[outer], source_track, x_left if middle < 0 else x_right)
+        port("met2", gate_net, sink.fingers[outer], gate_track, x_left if middle < 0 else x_right)
 
         # source node straight down from the p-well strip
         rect("met1", middle - 0.16, sink.top - 0.1, middle + 0.16, well["bottom"] + 0.1)
@@ -367,8 +389,9 @@ def main(path):
             device.to_track(source, (drains_1 | drains_2)[net])
             device.gate(0, vcn_track)
             cascodes.append((device, drain, middle))
-    track(min(one.fingers[0] for one, *_ in cascodes), max(one.fingers[0] for one, *_ in cascodes), vcn_track)
-    label("met2", "VCN", cascodes[0][0].fingers[0] + 1.0, vcn_track)
+    vcn_ends = [one.fingers[0] for one, *_ in cascodes]
+    track(min(vcn_ends), max(vcn_ends), vcn_track)
+    port("met2", "VCN", min(vcn_ends), vcn_track, x_left)
 
     diode = Mos(-2 * 4.29 - 0.145, y_nfet, 8, 4, 4)
     four_fingers(diode, gate_track, gate_track)
@@ -377,7 +400,6 @@ def main(path):
     via2(x_vref, gate_track)
     vertical(x_vref, gate_track, gates["VREF"])
     via2(x_vref, gates["VREF"])
-    label("met2", "VREF", x_vref, gates["VREF"])
 
     # substrate ties under the nfet row
     tap_strip("p", middle_1 - 6.0, y_nfet - 0.59, middle_2 + 6.0, y_nfet - 0.3)
@@ -435,7 +457,7 @@ def main(path):
         track(out.columns[out_drain], x_out_riser, out_track)
         span += [pair.x0, pair.x1, out.x0, out.x1]
     track(vcp_ends[0], vcp_ends[1], vcp_track)
-    label("met2", "VCP", 0.0, vcp_track)
+    port("met2", "VCP", vcp_ends[0], vcp_track, x_left)
 
     # n-well and its taps on VDD
     left, right = min(span), max(span)
@@ -447,7 +469,8 @@ def main(path):
     for x in (left, (left + right) / 2, right):
         via1(x, y_vdd)
     track(x_vdd_1, x_vdd_2, y_vdd, 0.6)
-    label("met2", "VDD", left + 1.0, y_vdd)
+    box(PIN["met2"], -2.0, y_vdd - 0.3, 2.0, y_vdd + 0.3)
+    label("met2", "VDD", 0.0, y_vdd)
     for x, well, side in ((x_vdd_1, well_1, -1), (x_vdd_2, well_2, 1)):
         via2(x, y_vdd)
         vertical(x, y_vdd, well_supply(well, side, x))
@@ -488,20 +511,41 @@ def main(path):
     # plate, and the node drops below it
     rect("met3", -70.5, -0.5, 70.5, top_strip + 0.9)
     vertical(0.0, y_nfet - 0.9, -0.5)
-    label("met3", "VSS", 0.0, -20.0)
+    box(PIN["met3"], -2.0, top_strip - 0.1, 2.0, top_strip + 0.9)
+    label("met3", "VSS", 0.0, top_strip + 0.4)
+
+    # VSS between the nodes' gate risers and between their MIM squares
+    rect("met1", -0.25, 0, 0.25, top_strip)
+    via1(0.0, 1.0)
+    rect("met2", 0.0, 0.84, 0.45, 1.16)
+    via2(0.45, 1.0)
+    rect("met4", -0.25, y_mim, 0.25, y_mim + unit)
+    for y in (y_mim + 1.0, y_mim + unit / 2, y_mim + unit - 1.0):
+        via3(0.0, y)
     for sign, net in ((-1, "VBP"), (1, "VLP")):
         rect("met3", sign * 1.6, gates[net] - 0.25, sign * 3.8, -1.0)
         via2(sign * 2.2, gates[net])
         via3(sign * 3.2, -1.6)
         rect("met4", sign * 3.2 - 0.6, -2.0, sign * 3.2 + 0.6, y_mim + 1.0)
-        label("met2", net, sign * 30.0, gates[net])
     for sign, x, net in ((-1, x_ib1, "IB1"), (1, x_ib2, "IB2")):
         y = y_mim + 1.2
         rect("met4", x + 0.5 * sign, y - 0.5, sign * 68.0, y + 0.5)
         via3(x, y)
         vertical(x, y, drains_1["IB1"])
         via2(x, drains_1["IB1"])
-        label("met2", net, sign * 60.0, drains_1["IB1"])
+        port("met4", net, x, y, x_left if sign < 0 else x_right, 1.0)
+
+    # FILL BLOCKS over the whole block, since all of it is matched devices or high-impedance nodes
+    # Magic reads each block onto the plane of the layers it blocks and replaces what it covers there
+    # (devices came apart, and wiring lost its capacitance), so each one leaves its own layers clear,
+    # grown by 0.5 um, where no fill could go anyway. Magic's DRC counts them as metal, so slivers go.
+    # Its extraction still takes them as a shield between the layers above and below them.
+    outline = db.Region(cell.bbox())
+    for layer, names in FILL.items():
+        drawn = db.Region()
+        for name in names:
+            drawn += db.Region(cell.shapes(layout.layer(*LAYERS[name])))
+        cell.shapes(layout.layer(*layer)).insert((outline - drawn.sized(nm(0.5))).sized(-nm(0.2)).sized(nm(0.2)))
 
     layout.write(path)
 
