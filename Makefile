@@ -8,7 +8,7 @@ CROSSINGS = $(shell $(PYTHON) crossings/grid.py --names | tr ' ' ,)
 CROSSING_BENCHES ?= $(filter-out dr,$(BENCHES)) $(BLOCKS)
 JOBS ?= 6
 
-.PHONY: setup sim blocks crossings test unit signoff clean
+.PHONY: setup sim blocks crossings test unit matching signoff clean
 
 # the Python packages that the benches and tests import
 setup:
@@ -32,10 +32,14 @@ crossings: layout model
 	done
 	$(PYTHON) crossings/table.py --runs build/crossings --benches "$(CROSSING_BENCHES)" --note doc/notes/crossings.md
 
-test: unit signoff
+test: unit matching signoff
 
 unit:
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests && echo "time: unit tests $$(( $$(date +%s) - start )) s"
+
+# common centroid, end dummies and equal metal of the matched rows in the drawn core
+matching: layout
+	PYTHONPATH=python $(PYTHON) -m spilda.matching build/gds/core.gds
 
 # only SIGNOFF PASS is signed off; OPEN exits 0 with the open items listed
 signoff: layout model
