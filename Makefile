@@ -1,7 +1,7 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/spilda.toml
-BENCHES := ac thd dr testmode idd startup loop function
+BENCHES := ac thd dr testmode idd startup loop function supply
 BLOCKS := core_block log_in_block ptat_block
 CROSSINGS = $(shell $(PYTHON) crossings/grid.py --names | tr ' ' ,)
 # dr takes about 20 minutes a corner on one core, so it is judged at the locked corners only
@@ -79,6 +79,7 @@ plots: picture model
 	signoff sim $(CONFIG) ac --corner tt,slow,fast --samples 0 -j $(JOBS) --out build/plots/ac
 	signoff sim $(CONFIG) ac --corner tt --samples $(PLOT_SAMPLES) -j $(JOBS) --out build/plots/samples
 	signoff sim $(CONFIG) startup --corner tt,slow,fast --samples 0 -j $(JOBS) --out build/plots/startup
+	signoff sim $(CONFIG) supply --corner tt,slow,fast --samples 0 -j $(JOBS) --out build/plots/supply
 	printf '%s\n' $(PLOT_TEMPERATURES) | xargs -P $(JOBS) -n 1 sh -c 'signoff sim $(CONFIG) ac --corner tt --samples 0 \
 	  --at temp=$$0 --at temp_c=$$0 -j 1 --out build/plots/temperature/$$0 > build/plots/temperature_$$0.log 2>&1 \
 	  || { echo "failed: temperature $$0, see build/plots/temperature_$$0.log"; exit 1; }'

@@ -3,6 +3,7 @@ import csv
 import importlib.util
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -17,6 +18,7 @@ from spilda.waves import read_figures, read_table
 
 ROOT = Path(__file__).resolve().parents[2]
 GENERATOR = "doc/figures/plots.py"
+CONFIG = ROOT / "signoff" / "spilda.toml"
 
 CORNERS = ("tt", "slow", "fast")
 OUTPUTS = ("bp", "lp", "hp")
@@ -28,6 +30,9 @@ SPEC_MODULATION = 0.5
 THD_LIMIT_PCT = 1.0
 F0_LIMITS_HZ = (800.0, 1200.0)
 STATES_LIMIT_MS = 5.0
+SUPPLY_COLUMNS = ("frequency_hz", "rejection_db")
+SUPPLY_ROW = "supply_rejection"
+FIGURES = ("responses", "thd", "temperature", "samples", "startup", "supply")
 
 # signoff heads the layout's netlist in cells.spice with this line
 EXTRACTED_MARK = "* core, extracted by Magic"
@@ -171,6 +176,46 @@ def read_startup(folder):
     after = time >= start
     bp, lp = (table[name][after] for name in startup.STATES)
     return {"time": time[after] - start, "ptat": current[after], "vbp": bp, "vlp": lp}
+
+
+def read_supply(folder):
+    """The input-referred supply transfer of a supply run, and f0 and the rejection there as its bench printed them."""
+    path = Path(folder) / "supply_rejection.csv"
+    rows = [fields for fields in csv.reader(_read_text(path).splitlines()) if fields]
+    if not rows:
+        raise ValueError(f"{path} is empty")
+    if tuple(name.strip() for name in rows[0]) != SUPPLY_COLUMNS:
+        raise ValueError(f"{path}: the columns are {','.join(rows[0])}, expected {','.join(SUPPLY_COLUMNS)}")
+    values = []
+    for number, fields in enumerate(rows[1:], start=2):
+        if len(fields) != len(SUPPLY_COLUMNS):
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, expected {len(SUPPLY_COLUMNS)}")
+        values.append([_sweep_number(field, name, f"{path}:{number}") for field, name in zip(fields, SUPPLY_COLUMNS)])
+    if len(values) < 3:
+        raise ValueError(f"{path}: {len(values)} rows, too few for a curve")
+    freq, level = np.array(values).T
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise ValueError(f"{path}: the frequencies are not positive and increasing")
+
+    try:
+        figures = read_figures(Path(folder) / "post.log", ["f0_hz", "supply_rejection_db"])
+    except ValueError as error:
+        raise ValueError(f"{folder}: {error}") from None
+    if not freq[0] <= figures["f0_hz"] <= freq[-1]:
+        raise ValueError(f"{folder}: f0 = {figures['f0_hz']:.6g} Hz lies outside the curve")
+    return freq, level, figures
+
+
+def row_bound(name, bound, config=CONFIG):
+    """A bound of a row of the sign-off configuration."""
+    try:
+        rows = tomllib.loads(_read_text(config)).get("spec", [])
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{config}: {error}") from None
+    found = [row for row in rows if row.get("name") == name]
+    if len(found) != 1 or bound not in found[0]:
+        raise ValueError(f"{config}: no row {name} with a {bound}")
+    return float(found[0][bound])
 
 
 # THD SWEEP
@@ -403,36 +448,69 @@ def draw_startup(results, path, source):
     save(figure, path, source)
 
 
+def draw_supply(results, limit_db, path, source):
+    figure, axes = new_figure()
+    for corner, (conditions, freq, level, figures) in results.items():
+        color = CORNER_COLORS[corner]
+        axes.semilogx(freq, level, color=color, linestyle=CORNER_STYLES[corner], linewidth=1,
+                      label=f"{conditions_label(corner, conditions)}, {figures['supply_rejection_db']:.1f} dB "
+                            f"at {figures['f0_hz']:.0f} Hz")
+        axes.plot(figures["f0_hz"], figures["supply_rejection_db"], linestyle="none", marker="o", markersize=4,
+                  color=color)
+    axes.axhline(limit_db, color="tab:red", linestyle="--", linewidth=0.8,
+                 label=f"row {SUPPLY_ROW}: at most {limit_db:g} dB at f0")
+    freq = results["tt"][1]
+    axes.set_xlim(freq[0], freq[-1])
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input-referred supply transfer (dB re I_O per V)")
+    axes.set_title("Supply to BP output referred to the input, supply bench, extracted core\n"
+                   "the input modulation index that a 1 V tone on VDD equals, dots at each corner's f0")
+    axes.legend(loc="lower left")
+    save(figure, path, source)
+
+
 # MAIN
 
 def read_all(args):
-    """Every input, read and checked before any figure is drawn."""
+    """Every input of the chosen figures, read and checked before any figure is drawn."""
     runs = Path(args.runs)
+    wanted = set(args.figures)
     data = {}
 
-    data["responses"] = {}
-    for corner, folder in corner_folders(runs / "ac", "ac").items():
-        data["responses"][corner] = (read_run(folder), *read_responses(folder))
-        read_f0(folder)
+    if wanted & {"responses", "samples"}:
+        data["responses"] = {}
+        for corner, folder in corner_folders(runs / "ac", "ac").items():
+            data["responses"][corner] = (read_run(folder), *read_responses(folder))
+            read_f0(folder)
 
-    data["sweep"] = read_sweep(args.sweep)
-    check_sweep(data["sweep"], args.sweep)
+    if "thd" in wanted:
+        data["sweep"] = read_sweep(args.sweep)
+        check_sweep(data["sweep"], args.sweep)
 
-    data["temperature"] = []
-    for temperature in args.temperatures:
-        folder = temperature_folder(runs, temperature)
-        data["temperature"].append((float(temperature), read_f0(folder)))
-    data["temperature"].sort()
+    if "temperature" in wanted:
+        data["temperature"] = []
+        for temperature in args.temperatures:
+            folder = temperature_folder(runs, temperature)
+            data["temperature"].append((float(temperature), read_f0(folder)))
+        data["temperature"].sort()
 
-    typical = data["responses"]["tt"][0]
-    data["samples"] = []
-    for folder in sample_folders(runs / "samples", args.samples):
-        if read_run(folder) != typical:
-            raise ValueError(f"{folder}: does not run at the conditions of tt")
-        data["samples"].append(read_f0(folder))
+    if "samples" in wanted:
+        typical = data["responses"]["tt"][0]
+        data["samples"] = []
+        for folder in sample_folders(runs / "samples", args.samples):
+            if read_run(folder) != typical:
+                raise ValueError(f"{folder}: does not run at the conditions of tt")
+            data["samples"].append(read_f0(folder))
 
-    data["startup"] = {corner: (read_run(folder), read_startup(folder))
-                       for corner, folder in corner_folders(runs / "startup", "startup").items()}
+    if "startup" in wanted:
+        data["startup"] = {corner: (read_run(folder), read_startup(folder))
+                           for corner, folder in corner_folders(runs / "startup", "startup").items()}
+
+    if "supply" in wanted:
+        supply = runs / "supply" if args.supply is None else Path(args.supply)
+        data["supply"] = {corner: (read_run(folder), *read_supply(folder))
+                          for corner, folder in corner_folders(supply, "supply").items()}
+        data["supply_limit"] = row_bound(SUPPLY_ROW, "max")
     return data
 
 
@@ -442,6 +520,10 @@ def main(argv=None):
     parser.add_argument("--sweep", default=ROOT / "model" / "sweep.csv", help="the THD sweep CSV")
     parser.add_argument("--samples", type=int, default=30, help="mismatch samples of the ac bench")
     parser.add_argument("--temperatures", nargs="+", default=["0", "10", "20", "27", "40", "50", "60", "70"])
+    parser.add_argument("--supply", help="the --out folder of `signoff sim CONFIG supply --corner tt,slow,fast`, "
+                                         "whose runs are SUPPLY/spec/supply/CORNER (default: RUNS/supply)")
+    parser.add_argument("--figures", nargs="+", choices=FIGURES, default=list(FIGURES),
+                        help="draw only these (default: all)")
     parser.add_argument("--out", default=ROOT / "doc" / "figures")
     args = parser.parse_args(argv)
 
@@ -449,11 +531,20 @@ def main(argv=None):
         data = read_all(args)
         out = Path(args.out)
         runs = shown(args.runs)
-        draw_responses(data["responses"], out / "responses.png", f"{runs}/ac")
-        draw_thd(data["sweep"], out / "thd_modulation.png", shown(args.sweep))
-        draw_temperature(data["temperature"], out / "f0_temperature.png", f"{runs}/temperature")
-        draw_samples(data["samples"], out / "f0_samples.png", f"{runs}/samples")
-        draw_startup(data["startup"], out / "startup.png", f"{runs}/startup")
+        wanted = set(args.figures)
+        if "responses" in wanted:
+            draw_responses(data["responses"], out / "responses.png", f"{runs}/ac")
+        if "thd" in wanted:
+            draw_thd(data["sweep"], out / "thd_modulation.png", shown(args.sweep))
+        if "temperature" in wanted:
+            draw_temperature(data["temperature"], out / "f0_temperature.png", f"{runs}/temperature")
+        if "samples" in wanted:
+            draw_samples(data["samples"], out / "f0_samples.png", f"{runs}/samples")
+        if "startup" in wanted:
+            draw_startup(data["startup"], out / "startup.png", f"{runs}/startup")
+        if "supply" in wanted:
+            supply = shown(args.supply) if args.supply else f"{runs}/supply"
+            draw_supply(data["supply"], data["supply_limit"], out / "supply_rejection.png", supply)
     except ValueError as error:
         sys.exit(f"plots.py: {error}")
 
