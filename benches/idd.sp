@@ -8,7 +8,9 @@ Iin 0 SIGNAL dc 0
 Vsignal SIGNAL IIN 0
 
 .control
-tran 5u 14m 0 20u
+* The startup bench's steps. With 5 us and a 20 us limit the transient crawled through the bias's
+* arrival at ff, 1.62 V, 70 C, high R and C (22 minutes against about 30 s), for the same figure.
+tran 2u 14m 0 10u
 meas tran supply_a avg i(vdd) from=12m to=14m
 let idd = -supply_a*1e9
 echo "idd_na = $&idd"

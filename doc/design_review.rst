@@ -6,8 +6,8 @@ has its failing case, its severity, the fix taken into the architecture (or the 
 or run that covers it. Findings S1 and S2 come from a second reading of the architecture and the specification, S3 to S8 from
 running the first cut, R12 to R16 from a review of the plan for the corners, the layout and the model,
 R17 to R20 from a reading of the landed design against the whole corner grid and the architecture's f0
-budget, S9 to S14 from a review of the proposed changes for f0 over the corners, made by a reader with no part in
-them, and M1 to M17 from a comparison of the model's draft equations with the core's netlist, made before
+budget, R21 and P1 to P5 from a read of the drawn core, its extraction and its well junctions, S9 to
+S14 from a review of the proposed changes for f0 over the corners, made by a reader with no part in them, and M1 to M17 from a comparison of the model's draft equations with the core's netlist, made before
 the model was built. The figures of M1 to M17 come from operating-point and AC decks of the channel at
 tt on the schematic core, unless a row names another run.
 No limit of the specification was eased for any of them.
@@ -244,6 +244,65 @@ figure is wrong, *hides* means a failure could pass unseen.
        five corners. The bias copies are one instance a unit, so each draws its own mismatch.
        sigma(f0)/f0 fell from 0.021 to 0.0152 over 30 samples at tt, against a target of 0.015.
      - rows ``q`` and ``f0_mismatch``; the note on node 2's larger mirror.
+   * - R21
+     - ``wells`` held the E cells' p-well and deep n-well junctions at their tt values (356 fF on S1 with
+       Magic's part), where the kit gives 434.5 fF at slow, 457.9 fF at fs_hot and 252.1 fF at sf_cold.
+       A supply-rejection figure and the follower loops would not see the corner's junction.
+     - degrades loop stability
+     - ``wells`` writes out the kit's pw2dn and ps2dn capacitance, scaled with ``sw_pw_dnw_cj`` and
+       ``sw_dnw_sub_cj``, temp_c and the reverse bias (VDD less the source node), less Magic's linear
+       part. It agrees with the kit's diodes within 0.01 fF at the five corners. The loop margins move by
+       -0.5 to +0.7 deg against fixed junctions, and the supply rejection by at most 0.02 dB, not the
+       1.6 dB to 1.9 dB first estimated (loop and supply benches, five corners, extracted core).
+     - row ``loop_stability`` and the supply bench at five corners; ``tests/test_wells.py``; the note on
+       the well junctions.
+   * - P1
+     - The drawn core declared none of the kit's fill-block layers. Over the E-cell rows 1526 um2 of the
+       2061 um2 of diffusion lay more than 0.5 um from any met1, open on met2 to met4, and the gate-track
+       band was 93 % open on met3 and 99 % on met4. Fill off the 4.58 um unit pitch would put unequal
+       metal over the units, and floating fill between the states and the VSS plate would add
+       unextracted capacitance (about +0.5 % to 1 % on C1 and C2).
+     - degrades f0 mismatch and f0
+     - All six fill-block layers cover the block, each leaving its own drawn layers clear by 0.5 um,
+       because Magic reads a block onto the plane of the layer it blocks and replaces what lies there.
+       Magic's extraction still takes FILLOBSM2 as a shield between the met3 plate and the gate arrays,
+       so the extracted states are 18.3 fF and 19.0 fF low, under 0.1 % of C1 and C2 (``signoff
+       extract``, with and without the blocks). That is left as it is and stated.
+     - DRC (KLayout and Magic) and LVS of the core's configuration; the equal-metal part of the matching
+       check; the note on the core's protection.
+   * - P2
+     - VBP and VLP ran as adjacent met2 gate tracks 0.5 um apart: 18.0 fF between the states in Magic's
+       extraction.
+     - degrades Q
+     - A met2 VSS track between the two gate tracks, a met1 VSS strip between the gate arrays' risers and a
+       met4 VSS strip between the MIM squares. The coupling is 7.5 fF (8.2 fF without the fill blocks);
+       about 5.7 fF of it lies inside the E rows, where the unit order sets it.
+     - row ``q`` at five corners on the extracted core; the note on the core's protection.
+   * - P3
+     - The core's ports were label text only, with no pin shapes, and several sat inside the block.
+     - degrades (the core could not be placed)
+     - Each of the 14 ports is a pin shape on the kit's pin datatype at the block's edge, with its label.
+       The runs to the edge add 11 um of met2 on VBP and 20 um on VLP.
+     - LVS of the core's configuration (14 ports match).
+   * - P4
+     - Swapping the first two units of node 1's common-centroid row passed both DRC decks and LVS, so
+       nothing checked the matching intent.
+     - hides
+     - ``make matching`` traces the drawn rows (both E-cell rows and node 2's E+ mirror) from the GDS and
+       checks each matched group's centroid and symmetry (0.01 um), a shorted dummy at each end, and equal
+       metal and fill block over every unit (0.05 um2 or 1 %). It runs in ``make test``.
+     - ``make matching`` and ``tests/test_matching.py``; the fault ``core_unit_swap``, which it must catch.
+   * - P5
+     - No bench measured supply rejection. Measured, a supply tone at f0 equals an input modulation index
+       of 1.3 per volt at sf_cold (+2.26 dB against I_O per volt), and a 50 mV step moves the BP output by
+       up to 1.83 % of its DC part (supply bench, five corners, extracted core). Most of it enters through
+       the bias block's uncascoded pfet copies: the input bias copy alone carries 1.12 nA/V of the 2.69 nA/V
+       input-referred at tt (schematic core).
+     - degrades (no limit of the specification)
+     - The supply bench measures it and two project rows hold it, at most 5 dB and at most 3 %, a margin
+       above the worst of the five corners, the 40-point grid and 30 mismatch samples. The bias copies are
+       left as they are for now; cascoding them is the way to a better figure.
+     - rows ``supply_rejection`` and ``supply_step`` at five corners; the note on supply rejection.
    * - S9
      - Thin-oxide pfet gate capacitors inverted from VDD, as first proposed, pull both states up with the
        supply ramp into the latched state (filter dead for about 230 ms at tt).

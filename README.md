@@ -65,6 +65,8 @@ the Verilog-A model with the channel on the same AC sweep.
 | input_bias | at most 1 % of I_O | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | ac | met |
 | test_shift | at most 0.5 % | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | testmode | met |
 | clip | at least 0.2 | 0.49 | 0.47 | 0.49 | 0.48 | 0.49 | thd | met |
+| supply_rejection | at most 5 dB re I_O/V | -5.92 | -3.24 | -7.35 | 2.26 | -6.49 | supply | met |
+| supply_step | at most 3 % | 1.06 | 1.57 | 0.79 | 1.83 | 0.90 | supply | met |
 
 The rows from startup_states down are the project's own. The drawn core has zero DRC errors in the
 kit's KLayout deck and in Magic's full rules, and its LVS matches (`signoff run signoff/core.toml`). Both
@@ -97,7 +99,7 @@ input node with the bench's 0.3 pF; I_P = 5.03 nA.
 
 The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, OpenVAF for the Verilog-A model,
 Python 3.11 with numpy, scipy and matplotlib, KLayout's Python module (klayout.db) for the layout
-script, Magic and Netgen for the extraction and LVS, and `signoff`, the sign-off command that judges every row of the specification at each corner and the
+script and the matching check, Magic and Netgen for the extraction and LVS, and `signoff`, the sign-off command that judges every row of the specification at each corner and the
 drawn core's DRC and LVS. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, with its reason. The last runs of both
 configurations ended SIGNOFF PASS; the stretch DR row, which gates nothing, is printed as missed at slow
@@ -127,8 +129,8 @@ when it disagrees with the simulator's temperature.
 | ptat | `cells/ptat.spice` | weak-inversion beta multiplier with res_xhigh_po, a low-threshold path that cancels the resistor's coefficient, and its own start-up; the resistor subcircuit applies the kit's coefficient at temp_c |
 | bias | `cells/bias.spice` | copies of I_P: I_B, I_O/Q, 2 I_O, the input bias, the test copy, and the cascode lines VCN and VCP |
 | log_in | `cells/log_in.spice` | log device with a local loop (integrator and follower) that drives v_in, so the input node stays small |
-| core | `cells/core.spice`, drawn by `layout/core.py` | the two DC-stabilized integrators, their E cells with bodies on their source nodes in isolated p-wells, the followers, and C1, C2 of MIM over native gates |
-| wells | `cells/wells.spice` | the junction capacitance of the E cells' p-wells and deep n-wells, which Magic does not extract |
+| core | `cells/core.spice`, drawn by `layout/core.py` | the two DC-stabilized integrators, their E cells with bodies on their source nodes in isolated p-wells, the followers, and C1, C2 of MIM over native gates; fill blocks over the whole block, a VSS track between the states' gate tracks, every port pinned at the edge |
+| wells | `cells/wells.spice` | the junction capacitance of the E cells' p-wells and deep n-wells, which Magic does not extract, from the kit's junction parameters at temp_c and the operating reverse bias |
 | state_start | `cells/state_start.spice` | holds both states at VREF, their DC value, until the bias has settled after power-up |
 | exp_out | `cells/exp_out.spice` | cascoded expanders for BP (scaled by 1/Q) and LP, and the HP sum |
 | test_mirror | `cells/test_mirror.spice` | 100 I_O from a private, always-on copy of 2 I_O, with TEST_EN switching the drain |
@@ -149,7 +151,9 @@ The drawn core is 166 um x 201 um (`doc/core_layout.png`, made by `make picture`
 and follower reference units sit in a common-centroid row with a shorted dummy at each end, in their own
 p-well over deep n-well. The native gate capacitors lie under the VSS plate, with C1's and C2's MIM
 squares side by side over them. Node 2's E+ mirror is drawn as interdigitated fingers with a dummy at each
-end.
+end. The kit's fill-block layers cover the whole block, a met2 VSS track runs between the VBP and VLP gate
+tracks (7.5 fF left between the states, against 18.0 fF before), and every port is a pin at the block's
+edge (the [note on the core's protection](doc/notes/core-protection.md)).
 
 ## Verification
 
@@ -159,15 +163,24 @@ bench fails on a dead or runaway PTAT, a node outside the rails, a latched integ
 that differs from the simulator's temperature. Every transient uses gear integration. The loop bench
 measures each local loop's gain by Tian's method: the followers are cut at the core's sink-gate ports,
 which stay schematic when the core is extracted, and the input loop at its integrator's input gate.
+The supply bench puts a 1 V AC tone on VDD and on the next stage's supply from 100 Hz to 10 kHz, refers
+the BP output's response at f0 to the input through the BP gain, and then steps the supply by 50 mV in
+10 us (the [note on supply rejection](doc/notes/supply-rejection.md)).
 
-Three planted faults are caught in CI. `tests/faults/damping_ratio.patch` doubles the damping current and
+`make matching` (part of `make test`) reads the drawn core's GDS, traces its two E-cell rows and node 2's
+E+ mirror through the drawn wiring, and checks each matched group's centroid and symmetry, a shorted dummy
+at each end of every row, and equal metal and fill block over every unit.
+
+Four planted faults are caught in CI. `tests/faults/damping_ratio.patch` doubles the damping current and
 must fail the Q row. `tests/faults/c2_array_short.patch` leaves one of the five rows of C2's native gate
 array out, in the schematic and the drawing alike. It has two entries: one must fail the f0 row, which it
 misses at fast (1299.7 Hz, ac bench, extracted core, on a patched copy), and one the project's row
-model_f0_band, because the model's own f0 then leaves the band at fast as well. Run by hand on a patched
+model_f0_band, because the model's own f0 then leaves the band at fast as well. Run once on a patched
 copy, the model bench at tt read C2 of 18.5 pF against 22.4 pF and a model f0 of 1064 Hz against 966 Hz.
 `tests/faults/layout_source_tap.patch` leaves out the contact that takes each source node out of its p-tap
-strip in `layout/core.py`, and must fail LVS.
+strip in `layout/core.py`, and must fail LVS. `tests/faults/core_unit_swap.patch` swaps the first two
+units of node 1's common-centroid row, which still passes DRC and LVS, and `make matching` must report
+it off centre.
 
 The model bench (`benches/model.py`) simulates the PTAT, bias and output blocks alone with their ports
 held at the channel's voltages, and the channel with replicas of its translinear devices and AC

@@ -99,8 +99,8 @@ five locked corners only (the sign-off run).
 - Every other row is met at every point where it was measured. The supply current reaches 278.1 nA at ff,
   1.98 V, 70 C with low passives, under the 300 nA that the specification sets at tt.
 - The function bench first stalled at sf, 1.98 V, 70 C with low passives. Its transient from the supply
-  ramp was still running after 24 minutes, where the other 39 points took 1.5 to 3 minutes, and it was
-  stopped by hand. A copy of the same deck reached 150 us in 25 s, but copies run to 50 us and to 1 ms did
+  ramp was still running after 24 minutes, where the other 39 points took 1.5 to 3 minutes, and the run
+  was ended there. A copy of the same deck reached 150 us in 25 s, but copies run to 50 us and to 1 ms did
   not finish within several minutes, which pointed to the simulator's time steps early in the ramp. With
   the startup bench's step limit of 10 us in place of 5 us the copy finished in 52 s, so the function bench
   now takes 10 us, and its 40 points were run again (the function rows above). Its BP gain lies between
