@@ -11,7 +11,7 @@ core, `make crossings`).
   2 us steps and a 10 us limit, finished at that point in the usual time (states settled in 1.41 ms).
   The cause inside the simulator was not taken apart.
 - Fix: the idd bench takes the startup bench's steps (2 us, limit 10 us) in place of 5 us and 20 us. A
-  copy of the stalled deck then finished in 33 s with the same 201.35 nA. The grid's idd figures in the
-  note on the crossings come from the run before this change.
+  copy of the stalled deck then finished in 33 s with the same 201.35 nA. The idd bench was then run over
+  the whole grid again, in about two minutes, with the same figures (153.9 nA to 278.1 nA).
 - The function bench met the same kind of stall at another point earlier and took the same steps (the
   note on the crossings).
