@@ -37,29 +37,29 @@ the Verilog-A model with the channel on the same AC sweep.
 
 | row | limit | tt | slow | fast | sf_cold | fs_hot | bench | status |
 |---|---|---|---|---|---|---|---|---|
-| f0 | 800 to 1200 Hz | 968.0 | 813.7 | 1178.7 | 816.0 | 1179.7 | ac | met |
-| q | 1.6 to 2.4 | 2.066 | 2.072 | 2.059 | 2.063 | 2.073 | ac | met |
-| f0_mismatch | sigma/mean at most 0.05 | 0.0152 |  |  |  |  | ac, 30 samples | met |
+| f0 | 800 to 1200 Hz | 968.7 | 814.2 | 1179.5 | 816.5 | 1180.5 | ac | met |
+| q | 1.6 to 2.4 | 2.066 | 2.072 | 2.059 | 2.063 | 2.072 | ac | met |
+| f0_mismatch | sigma/mean at most 0.05 | 0.0151 |  |  |  |  | ac, 30 samples | met |
 | bp_gain (stretch) | -1.5 to 1.5 dB | 0.27 | 0.31 | 0.23 | 0.25 | 0.31 | ac | met |
-| thd | at most 1 % | 0.35 | 0.39 | 0.32 | 0.34 | 0.40 | thd | met |
-| dr (estimate) | at least 40 dB | 46.1 | 45.3 | 46.8 | 45.6 | 46.6 | dr | met |
-| dr_stretch | at least 46 dB | 46.1 | 45.3 | 46.8 | 45.6 | 46.6 | dr | missed at slow and sf_cold (stretch) |
-| f0_prediction | at most 10 % | 0.07 | 2.73 | 2.56 | 0.42 | 0.31 | testmode | met |
-| f0_prediction (core configuration) | at most 10 % | 0.07 | 2.73 | 2.56 | 0.42 | 0.31 | testmode | met |
+| thd | at most 1 % | 0.36 | 0.41 | 0.34 | 0.35 | 0.42 | thd | met |
+| dr (estimate) | at least 40 dB | 45.9 | 45.3 | 46.8 | 45.6 | 46.6 | dr | met |
+| dr_stretch | at least 46 dB | 45.9 | 45.3 | 46.8 | 45.6 | 46.6 | dr | missed at tt, slow and sf_cold (stretch) |
+| f0_prediction | at most 10 % | 0.007 | 2.79 | 2.49 | 0.48 | 0.38 | testmode | met |
+| f0_prediction (core configuration) | at most 10 % | 0.007 | 2.79 | 2.49 | 0.48 | 0.38 | testmode | met |
 | idd | at most 300 nA | 201 |  |  |  |  | idd | met |
-| startup | at most 5 ms | 0.29 | 0.33 | 0.26 | 0.33 | 0.27 | startup | met |
-| loop_stability | at least 45 deg | 67.2 | 69.3 | 64.7 | 69.2 | 64.9 | loop | met |
+| startup | at most 5 ms | 0.29 | 0.33 | 0.27 | 0.33 | 0.27 | startup | met |
+| loop_stability | at least 45 deg | 67.2 | 68.8 | 65.3 | 69.9 | 64.2 | loop | met |
 | function_tt | -2 to 2 dB | 0.18 |  |  |  |  | function | met |
-| function | -6 to 3 dB | 0.18 | -2.12 | -1.40 | -2.12 | -1.36 | function | met |
+| function | -6 to 3 dB | 0.18 | -2.11 | -1.41 | -2.10 | -1.37 | function | met |
 | model_f0 | at most 3 % | 0.21 | 0.24 | 0.19 | 0.22 | 0.21 | model | met |
 | startup_states | at most 5 ms, every sample | 1.70 (worst of 30) |  |  |  |  | startup, 30 samples | met |
-| startup_states_corners | at most 5 ms | 1.14 | 2.78 | 0.98 | 2.79 | 1.02 | startup | met |
+| startup_states_corners | at most 5 ms | 1.14 | 2.78 | 0.94 | 2.78 | 1.02 | startup | met |
 | resistor_coefficient | at most 1 % | 0.0001 | 0.0012 | 0.0021 | 0.0012 | 0.0021 | ptat_block | met |
-| model_f0_band | 800 to 1200 Hz | 966 | 812 | 1177 | 814 | 1177 | model | met |
+| model_f0_band | 800 to 1200 Hz | 967 | 812 | 1177 | 815 | 1178 | model | met |
 | lp_low | -1.5 to 1.5 dB | -0.18 | -0.17 | -0.22 | -0.18 | -0.19 | ac | met |
-| hp_high | -1.5 to 1.5 dB | 1.09 | 0.95 | 1.25 | 1.15 | 1.06 | ac | met |
+| hp_high | -1.5 to 1.5 dB | 1.10 | 0.96 | 1.25 | 1.16 | 1.06 | ac | met |
 | hp_low | at most -26 dB | -32.3 | -32.6 | -31.1 | -32.4 | -31.7 | ac | met |
-| lp_high | at most -26 dB | -41.0 | -41.2 | -40.7 | -40.9 | -41.1 | ac | met |
+| lp_high | at most -26 dB | -40.9 | -41.2 | -40.7 | -40.8 | -41.0 | ac | met |
 | hp_dc | at least 1.5 I_O | 2.08 | 2.08 | 2.09 | 2.07 | 2.09 | ac | met |
 | filter_shape | 0 misses | 0 | 0 | 0 | 0 | 0 | ac | met |
 | input_bias | at most 1 % of I_O | <0.001 | <0.001 | <0.001 | <0.001 | <0.001 | ac | met |
@@ -70,8 +70,9 @@ the Verilog-A model with the channel on the same AC sweep.
 
 The rows from startup_states down are the project's own. The drawn core has zero DRC errors in the
 kit's KLayout deck and in Magic's full rules, and its LVS matches (`signoff run signoff/core.toml`). Both
-configurations ended SIGNOFF PASS in the `.ci/run` of commit 5c01974 on a clean clone, which took 1733 s
-on 8 cores: 14 s to install, 4 s of unit tests, 1605 s for the channel and 107 s for the core.
+configurations ended SIGNOFF PASS in the `.ci/run` of commit 0f9c64b on a clean clone, which took 851 s
+on 8 cores: 9 s to install, 5 s of unit tests, 774 s for the channel and 62 s for the core. The matching
+check (`make matching`) passed on all three rows in that run.
 
 - The DR estimate includes the PTAT resistor's thermal noise, which ngspice's .noise leaves out of the
   kit's behavioural resistor body. The dr bench adds it beside the body.
@@ -81,10 +82,10 @@ on 8 cores: 14 s to install, 4 s of unit tests, 1605 s for the channel and 107 s
   2.1 uA at tt as the bias arrives (0.22 uA at fast, 0.16 uA at sf_cold).
 - Under mismatch the HP output at f0/10 reads -23.3 dB at worst over 30 samples (-32.3 dB nominal, ac
   bench, tt, extracted core, `make plots`). No row holds it.
-- Every bench but dr was also run over the grid of 40 corners that the specification's ranges allow (process,
-  supply, temperature and passives), recorded in the [note on the crossings](doc/notes/crossings.md)
-  (`make crossings`, outside CI). f0 lies between 813.7 Hz and 1179.7 Hz there, 1.69 % inside its limit
-  at worst.
+- Every bench but dr and model was also run over the grid of 40 corners that the specification's ranges
+  allow (process, supply, temperature and passives), after the last change to the core and the well
+  junctions, recorded in the [note on the crossings](doc/notes/crossings.md) (`make crossings`, outside
+  CI). f0 lies between 814.2 Hz and 1180.5 Hz there, 1.63 % inside its limit at worst.
 - The model's f0 agrees with the transistors within 0.24 % at every corner. Its BP THD at m = 0.5 is
   0.21 % against the transistors' 0.35 % at tt, and both are mostly second harmonic. `model/sweep.csv`
   holds the sweep and `model/terms.csv` the model without each of its terms (`make sweep`, outside CI);
@@ -93,7 +94,8 @@ on 8 cores: 14 s to install, 4 s of unit tests, 1605 s for the channel and 107 s
 Figures of the blocks at tt (`make blocks`, extracted core): C1 = 22.95 pF and C2 = 23.27 pF, 1.59 pF of
 MIM and about 19 pF of native gate each plus wiring; source nodes at 67 mV and 66 mV; inversion
 coefficient at most 0.0011 for the grounded units and 0.00014 for the E cells; C_in/C = 0.0145 at the
-input node with the bench's 0.3 pF; I_P = 5.03 nA.
+input node with the bench's 0.3 pF; I_P = 5.03 nA. These come from the core before its fill blocks, VSS
+track and pins; its extraction since carries 13.7 fF less wiring on VBP and 17.1 fF less on VLP.
 
 ## Tools
 
@@ -102,8 +104,8 @@ Python 3.11 with numpy, scipy and matplotlib, KLayout's Python module (klayout.d
 script and the matching check, Magic and Netgen for the extraction and LVS, and `signoff`, the sign-off command that judges every row of the specification at each corner and the
 drawn core's DRC and LVS. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, with its reason. The last runs of both
-configurations ended SIGNOFF PASS; the stretch DR row, which gates nothing, is printed as missed at slow
-and sf_cold and stands in `signoff/pending`.
+configurations ended SIGNOFF PASS; the stretch DR row, which gates nothing, is printed as missed at tt,
+slow and sf_cold and stands in `signoff/pending`.
 
 ```
 make setup      # the Python packages that the benches, tests and plots import
