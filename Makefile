@@ -38,6 +38,8 @@ unit:
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests && echo "time: unit tests $$(( $$(date +%s) - start )) s"
 
 # common centroid, end dummies and equal metal of the matched rows in the drawn core
+# PYTHONPATH points at this tree's package, because the editable install points at the tree it was
+# installed from, and a fault's copy must run its own code
 matching: layout
 	PYTHONPATH=python $(PYTHON) -m spilda.matching build/gds/core.gds
 
