@@ -3,8 +3,21 @@
 .include cells/spilda.spice
 .include benches/fixture.spice
 
-XDUT VDD 0 IIN OBP OLP OHP TEST_EN ITEST spilda
-XH IIN OBP OLP OHP harness
+XDUT VDD 0 IIN OBP OLP OHP TEST_EN ITEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 spilda
+XH IIN OBP OLP OHP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 harness
+
+* TRIM PINS
+* the default code, 18 (TRIM4 and TRIM1 high), through 1 kOhm as the chip's fuses would drive them
+Vtrim0 CODE0 0 0
+Vtrim1 CODE1 0 {vdd}
+Vtrim2 CODE2 0 0
+Vtrim3 CODE3 0 0
+Vtrim4 CODE4 0 {vdd}
+Rtrim0 CODE0 TRIM0 1k
+Rtrim1 CODE1 TRIM1 1k
+Rtrim2 CODE2 TRIM2 1k
+Rtrim3 CODE3 TRIM3 1k
+Rtrim4 CODE4 TRIM4 1k
 Ren ENABLE TEST_EN 1k
 Rpad PAD ITEST 1k
 

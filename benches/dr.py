@@ -44,7 +44,7 @@ point = simulate("op", "")
 _, resistance = bench.ptat_current(point["voltages"][bench.PTAT_RESISTOR_NODE],
                                    point["currents"][bench.PROBE_SOURCE])
 noisy = folder / "cells_noise.spice"
-noisy.write_text(with_thermal_noise(Path(netlist).read_text(), "ptat", "src", "VSS", resistance))
+noisy.write_text(with_thermal_noise(Path(netlist).read_text(), "ptat", "VR", "VSS", resistance))
 bench.emit("ptat_resistance_mohm", resistance * 1e-6)
 current = simulate("noise", NOISE, noisy)["i_o"]
 response = read_table(folder / "ac.txt")

@@ -14,6 +14,6 @@ Vsignal SIGNAL IIN 0
 tran 2u 20m 0 10u
 set wr_singlescale
 set wr_vecnames
-wrdata function.txt i(v.xh.vbp) i(v.xh.vlp) i(v.xh.vhp) i(vsignal) v(iin) v(xdut.vin) v(xdut.vbp) v(xdut.vlp) v(xdut.vref) v(xdut.vcn) v(xdut.vcp) v(xdut.ib1) v(xdut.ib2) v(xdut.xptat.src) v(xdut.s1) v(xdut.s2) i(v.xh.vprobe)
+wrdata function.txt i(v.xh.vbp) i(v.xh.vlp) i(v.xh.vhp) i(vsignal) v(iin) v(xdut.vin) v(xdut.vbp) v(xdut.vlp) v(xdut.vref) v(xdut.vcn) v(xdut.vcp) v(xdut.ib1) v(xdut.ib2) v(xdut.vr) v(xdut.s1) v(xdut.s2) i(v.xh.vprobe)
 .endc
 .end

@@ -16,6 +16,6 @@ let idd = -supply_a*1e9
 echo "idd_na = $&idd"
 set wr_singlescale
 set wr_vecnames
-wrdata end.txt v(iin) v(xdut.vin) v(xdut.vbp) v(xdut.vlp) v(xdut.vref) v(xdut.vcn) v(xdut.vcp) v(xdut.ib1) v(xdut.ib2) v(xdut.xptat.src) v(xdut.s1) v(xdut.s2) i(v.xh.vprobe)
+wrdata end.txt v(iin) v(xdut.vin) v(xdut.vbp) v(xdut.vlp) v(xdut.vref) v(xdut.vcn) v(xdut.vcp) v(xdut.ib1) v(xdut.ib2) v(xdut.vr) v(xdut.s1) v(xdut.s2) i(v.xh.vprobe)
 .endc
 .end

@@ -36,7 +36,11 @@ BLOCKS = """Spilda model, PTAT, bias and output blocks
 .include {netlist}
 
 Vdd VDD 0 {{vdd}}
-XPTAT VDD 0 IP ptat
+XPTAT VDD 0 IP VR ptat
+XRES VR 0 0 TLOW THIGH TLOW TLOW THIGH ptat_resistor
+* the default trim code, 18
+Vtrim_high THIGH 0 {{vdd}}
+Vtrim_low TLOW 0 0
 Vip IP IPB 0
 XBIAS VDD 0 IPB VCN VCP IB1 IB2 VREF ILOG ITM VBP IFOL VLP bias
 Vib1 IB1 0 {ib1}

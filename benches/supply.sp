@@ -40,6 +40,6 @@ wrdata ac_supply.txt i(v.xh.vbp) v(xh.supply)
 alter @v.xh.vload[pwl] = [ 0 $supply_low 1m $supply_low 1.01m $supply_high ]
 tran 5u 11m 0 5u
 wrdata step.txt v(vdd) v(xh.supply) i(v.xh.vbp) i(v.xh.vprobe) v(iin) v(xdut.vin) v(xdut.vbp) v(xdut.vlp)
-+ v(xdut.vref) v(xdut.vcn) v(xdut.vcp) v(xdut.ib1) v(xdut.ib2) v(xdut.xptat.src) v(xdut.s1) v(xdut.s2)
++ v(xdut.vref) v(xdut.vcn) v(xdut.vcp) v(xdut.ib1) v(xdut.ib2) v(xdut.vr) v(xdut.s1) v(xdut.s2)
 .endc
 .end

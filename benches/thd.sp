@@ -13,7 +13,7 @@ let input_node = v(iin)
 alter v.xh.vreturn dc = $&input_node
 op
 print all > op.txt
-let current = v(xdut.xptat.src)*abs(i(v.xh.vprobe))/0.05
+let current = v(xdut.vr)*abs(i(v.xh.vprobe))/0.05
 let amplitude = 0.5*current
 set amplitude = "$&amplitude"
 

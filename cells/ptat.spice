@@ -1,34 +1,4 @@
-.subckt ptat_resistor TOP BOTTOM SUB tcorner={temp_c}
-
-* TEMPERATURE COEFFICIENT
-* ngspice drops res_xhigh_po's tc1 and tc2, because the kit's body is a behavioural element. Each
-* body length is scaled by the kit's own coefficient instead, taken at tcorner (the corner's
-* temp_c) with the kit's sheet resistance, so R(T) follows the kit and no simulator temperature is read.
-.param rtc1 = {-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs}
-.param rdt = {tcorner - 25}
-.param rscale = {1 + rtc1*rdt + 2.7e-6*rdt*rdt}
-* leff = l - 0.0592 in the kit's model, so the body scales exactly
-.param rsegment = {0.0592 + (154.14 - 0.0592)*rscale}
-
-* ten equal 154.14 um segments of a serpentine at 25 C; I_P scales as 1/length, and 1541.4 um puts f0 at
-* the geometric centre of the limits over the whole corner grid (about 5.03 nA at tt)
-* short segments keep the kit model away from its false operating point at hundreds of volts
-XR1 TOP R1 SUB sky130_fd_pr__res_xhigh_po w=0.35 l={rsegment}
-XR2 R1 R2 SUB sky130_fd_pr__res_xhigh_po w=0.35 l={rsegment}
-XR3 R2 R3 SUB sky130_fd_pr__res_xhigh_po w=0.35 l={rsegment}
-XR4 R3 R4 SUB sky130_fd_pr__res_xhigh_po w=0.35 l={rsegment}
-XR5 R4 R5 SUB sky130_fd_pr__res_xhigh_po w=0.35 l={rsegment}
-XR6 R5 R6 SUB sky130_fd_pr__res_xhigh_po w=0.35 l={rsegment}
-XR7 R6 R7 SUB sky130_fd_pr__res_xhigh_po w=0.35 l={rsegment}
-XR8 R7 R8 SUB sky130_fd_pr__res_xhigh_po w=0.35 l={rsegment}
-XR9 R8 R9 SUB sky130_fd_pr__res_xhigh_po w=0.35 l={rsegment}
-XR10 R9 BOTTOM SUB sky130_fd_pr__res_xhigh_po w=0.35 l={rsegment}
-
-* WIRE LOADS
-Cw1 R5 SUB 20f
-.ends ptat_resistor
-
-.subckt ptat VDD VSS IP
+.subckt ptat VDD VSS IP VR
 
 * PAIR
 * M1 is one unit and M2 three, all in weak inversion with the bodies on VSS. A unit is two W=10 L=5
@@ -40,27 +10,27 @@ xm1b1 m1 gn VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=2
 xm2t1 gp gn m2 VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2t2 gp gn m2 VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2t3 gp gn m2 VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2b1 m2 gn src VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2b2 m2 gn src VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2b3 m2 gn src VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2b1 m2 gn VR VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2b2 m2 gn VR VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2b3 m2 gn VR VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * COEFFICIENT PATH
 * Five unit tops over one low-threshold device, in parallel with the three units of M2. The low-threshold
 * device weakens against the regular ones as the temperature rises, because its threshold sits about 0.1 V
-* lower, so the path's share of M2 falls and V(src) rises by about 700 ppm/K instead of U_T's 3350 ppm/K.
+* lower, so the path's share of M2 falls and V(VR) rises by about 700 ppm/K instead of U_T's 3350 ppm/K.
 * That cancels the resistor's own coefficient. The tops limit the path while the low-threshold device is
-* strong, which keeps V(src) close to linear in temperature. The kit moves this device about 4 mV further
+* strong, which keeps V(VR) close to linear in temperature. The kit moves this device about 4 mV further
 * than the regular ones at ss and ff, and that term is left in the f0 budget.
 xm2c1 gp gn mc VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2c2 gp gn mc VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2c3 gp gn mc VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2c4 gp gn mc VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2c5 gp gn mc VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2l mc gn src VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ W sets the coefficient with the M2 count, 120 um2 for matching
+xm2l mc gn VR VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ W sets the coefficient with the M2 count, 120 um2 for matching
 
 * RESISTOR
-* About 1.06 U_T ln 8 at 27 C, 1.14 at 0 C and 0.95 at 70 C, so I_P follows U_T over the resistor at 25 C.
-XR src VSS VSS ptat_resistor
+* VR takes the cell ptat_resistor beside this one, to VSS. V(VR) is about 1.06 U_T ln 8 at 27 C, 1.14 at
+* 0 C and 0.95 at 70 C, so I_P follows U_T over the resistor at 25 C.
 
 * PFET MIRROR
 * Each side is eight W=2 L=20 devices in series (L=160, 320 um2), because the kit's models end at L=20.
@@ -105,7 +75,7 @@ xsense kick gn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 * Estimated for the gate lines across the pair and mirror arrays, the serpentine and the output route.
 cwgn gn VSS 10f
 cwgp gp VSS 10f
-cwsrc src VSS 5f
+cwsrc VR VSS 5f
 cwip IP VSS 10f
 
 .ends ptat

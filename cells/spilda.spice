@@ -1,5 +1,6 @@
-.subckt spilda VDD VSS IIN IBP ILP IHP TEST_EN ITEST
-XPTAT VDD VSS IP ptat
+.subckt spilda VDD VSS IIN IBP ILP IHP TEST_EN ITEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+XPTAT VDD VSS IP VR ptat
+XRES VR VSS VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ptat_resistor
 XBIAS VDD VSS IP VCN VCP IB1 IB2 VREF IIN ITM VBP IFOL VLP bias
 XLOG VDD VSS IIN VIN IFOL VCN log_in
 XCORE VDD VSS VIN VBP VLP VREF IB1 IB2 VCN VCP S1 S2 IB1 IB2 core

@@ -122,7 +122,7 @@ def test_ptat_current_rejects_a_dead_probe(probe_current):
 def test_operating_point_of_a_healthy_channel(vdd, temp):
     point = bench.operating_point(HEALTHY, vdd, temp)
     assert point["i_o"] == pytest.approx(I_O, rel=1e-9)
-    assert point["voltages"]["xdut.xptat.src"] == 0.054
+    assert point["voltages"]["xdut.vr"] == 0.054
     assert point["voltages"]["iin"] == 0.45
     assert point["voltages"]["xdut.s1"] == 0.08
     assert point["currents"] == {"v.xdut.vlog": -2.7e-11, "v.xh.vprobe": -5e-9,
@@ -137,7 +137,7 @@ def test_operating_point_rejects_a_dead_ptat():
 @pytest.mark.parametrize("voltage", ["0.108", "0.027", "-0.054", "3.12e+02"])
 def test_operating_point_rejects_a_wrong_ptat_voltage(tmp_path, voltage):
     with pytest.raises(OperatingPointError, match="PTAT"):
-        bench.operating_point(rewrite(tmp_path, "xdut.xptat.src", voltage), 1.8, 27.0)
+        bench.operating_point(rewrite(tmp_path, "xdut.vr", voltage), 1.8, 27.0)
 
 
 @pytest.mark.parametrize("name, voltage", [("xdut.xptat.xr.r3", "3.12e+02"), ("xdut.s1", "-0.5"),
@@ -153,7 +153,7 @@ def test_operating_point_rejects_a_latched_integrator(tmp_path, name, voltage):
         bench.operating_point(rewrite(tmp_path, name, voltage), 1.8, 27.0)
 
 
-@pytest.mark.parametrize("name", ["xdut.xptat.src", "v.xh.vprobe#branch", "xdut.s2"])
+@pytest.mark.parametrize("name", ["xdut.vr", "v.xh.vprobe#branch", "xdut.s2"])
 def test_operating_point_rejects_a_missing_entry(tmp_path, name):
     with pytest.raises(KeyError, match=name.removesuffix("#branch").replace(".", r"\.")):
         bench.operating_point(rewrite(tmp_path, name), 1.8, 27.0)
@@ -164,7 +164,7 @@ def test_operating_point_rejects_a_dead_probe(tmp_path):
         bench.operating_point(rewrite(tmp_path, "v.xh.vprobe#branch", "0.0000000000e+00"), 1.8, 27.0)
 
 
-@pytest.mark.parametrize("name, value", [("xdut.xptat.src", "abc"), ("v.xh.vprobe#branch", "nan"),
+@pytest.mark.parametrize("name, value", [("xdut.vr", "abc"), ("v.xh.vprobe#branch", "nan"),
                                          ("xh.probe", "")])
 def test_operating_point_rejects_a_garbled_file(tmp_path, name, value):
     with pytest.raises(ValueError):
@@ -203,7 +203,7 @@ def test_check_followers_rejects_a_missing_node(node):
 def transient(**last):
     """A start-up transient of three points, dead at the first and healthy at the last unless changed."""
     table = {name: np.array([0.0, 0.2, 0.34]) for name in bench.WATCHED}
-    table["v(xdut.xptat.src)"] = np.array([0.0, 0.02, 0.054])
+    table["v(xdut.vr)"] = np.array([0.0, 0.02, 0.054])
     table["i(v.xh.vprobe)"] = np.array([0.0, -5e-9, -5e-9])
     for node in bench.SOURCE_NODES:
         table[f"v({node})"] = np.array([0.0, 0.02, 0.08])
@@ -220,7 +220,7 @@ def test_transient_end(vdd, temp):
 @pytest.mark.parametrize("voltage", [2e-5, 0.108, -0.054])
 def test_transient_end_rejects_a_wrong_ptat(voltage):
     with pytest.raises(OperatingPointError, match="PTAT"):
-        bench.transient_end(transient(**{"v(xdut.xptat.src)": voltage}), 1.8, 27.0)
+        bench.transient_end(transient(**{"v(xdut.vr)": voltage}), 1.8, 27.0)
 
 
 @pytest.mark.parametrize("name, voltage", [("v(xdut.vbp)", 2.2), ("v(iin)", -0.4)])
@@ -235,7 +235,7 @@ def test_transient_end_rejects_a_latched_integrator(voltage):
         bench.transient_end(transient(**{"v(xdut.s2)": voltage}), 1.8, 27.0)
 
 
-@pytest.mark.parametrize("name", ["v(xdut.vlp)", "i(v.xh.vprobe)", "v(xdut.xptat.src)", "v(xdut.s1)"])
+@pytest.mark.parametrize("name", ["v(xdut.vlp)", "i(v.xh.vprobe)", "v(xdut.vr)", "v(xdut.s1)"])
 def test_transient_end_rejects_a_missing_vector(name):
     table = transient()
     del table[name]
@@ -244,7 +244,7 @@ def test_transient_end_rejects_a_missing_vector(name):
 
 
 @pytest.mark.parametrize("name, value", [("i(v.xh.vprobe)", 0.0), ("v(xdut.vbp)", math.nan),
-                                         ("v(xdut.xptat.src)", math.nan)])
+                                         ("v(xdut.vr)", math.nan)])
 def test_transient_end_rejects_garbled_input(name, value):
     with pytest.raises(ValueError):
         bench.transient_end(transient(**{name: value}), 1.8, 27.0)

@@ -79,7 +79,7 @@ def test_states_already_settled_at_the_ramp_end_give_zero():
 
 # MISSING OR GARBLED WAVES
 
-@pytest.mark.parametrize("name", ["v(vdd)", "v(xdut.xptat.src)", "v(xdut.vlp)", "i(v.xh.vhp)"])
+@pytest.mark.parametrize("name", ["v(vdd)", "v(xdut.vr)", "v(xdut.vlp)", "i(v.xh.vhp)"])
 def test_figures_reject_a_missing_vector(name):
     table = waves()
     del table[name]

@@ -61,7 +61,7 @@ print all > op.txt
 
 * INPUT STEP
 * -2 % and +2 % of I_O
-let current = v(xdut.xptat.src)*abs(i(v.xh.vprobe))/0.05
+let current = v(xdut.vr)*abs(i(v.xh.vprobe))/0.05
 let step = 0.02*current
 set step_up = "$&step"
 let step = -0.02*current

@@ -3,9 +3,20 @@ PTAT reference block bench
 .param tramp = 100u
 
 * DUT
+* the resistor returns through vrb, which reads the current in the PTAT's own resistor
 vdd VDD 0 pwl(0 0 {tramp} {vdd})
-xdut VDD 0 ip ptat
+xdut VDD 0 ip vr ptat
+xres vr rb 0 t0 t1 t2 t3 t4 ptat_resistor
+vrb rb 0 0
 vip ip nb 0
+
+* TRIM CODE
+.param trim_code = 18
+vt0 t0 0 {vdd*(trim_code - 2*floor(trim_code/2))}
+vt1 t1 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
+vt2 t2 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
+vt3 t3 0 {vdd*(floor(trim_code/8) - 2*floor(trim_code/16))}
+vt4 t4 0 {vdd*(floor(trim_code/16) - 2*floor(trim_code/32))}
 
 * NB load
 * The NB unit (W=4 L=25) is split into two L=12.5 halves, because the kit's models stop at L=20.
@@ -15,19 +26,20 @@ xnbb nbm nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=12.5 ad=1.16 as=1.16 pd=8.58 ps=8.
 * COMPLIANCE COPY
 * It has its own supply, and its output is held at 0.3 V until 3 ms, then ramped to 1.0 V by 3.5 ms.
 vddc VDDC 0 pwl(0 0 {tramp} {vdd})
-xcopy VDDC 0 ipc ptat
+xcopy VDDC 0 ipc vrc ptat
+xresc vrc 0 0 t0 t1 t2 t3 t4 ptat_resistor
 vipc ipc 0 pwl(0 0 {tramp} 0.3 3m 0.3 3.5m 1.0)
 
 * TEMPERATURE PROBE
 btemp tk 0 v=temper
 
 * RESISTOR COEFFICIENT
-* A copy of the PTAT resistor at the corner's temp_c and one held at 25 C, each with 0.1 V across it.
-* The expected ratio takes the simulator's temperature, so a temp_c that disagrees with it fails too.
-vrt rt 0 0.1
-xrt rt 0 0 ptat_resistor tcorner={temp_c}
-vr25 r25 0 0.1
-xr25 r25 0 0 ptat_resistor tcorner=25
+* The PTAT's own resistor in place against a copy held at 25 C, with the same code and the same voltage
+* across it. The expected ratio takes the simulator's temperature, so a resistor that loses its
+* coefficient, or a temp_c that disagrees with the temperature, fails.
+er25 r25 0 vr rb 1
+vr25 r25 r25s 0
+xr25 r25s 0 0 t0 t1 t2 t3 t4 ptat_resistor tcorner=25
 brs rs 0 v={sw_sky130_fd_pr__res_xhigh_po_rs}
 
 * PAIR UNIT REPLICA
@@ -37,8 +49,8 @@ xrept rep rep repm 0 sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=
 xrepb repm rep 0 0 sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .control
-save v(tk) v(rs) i(vrt) i(vr25) v(VDD) i(vip) i(vdd) i(vipc) i(vrep) v(rep) v(ip)
-save v(xdut.gn) v(xdut.gp) v(xdut.src) v(xdut.kick)
+save v(tk) v(rs) v(vr) i(vrb) i(vr25) v(VDD) i(vip) i(vdd) i(vipc) i(vrep) v(rep) v(ip)
+save v(xdut.gn) v(xdut.gp) v(xdut.kick)
 save @m.xdut.xkick.msky130_fd_pr__nfet_01v8[id] @m.xdut.xsense.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xm2b1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm2l.msky130_fd_pr__nfet_01v8_lvt[id]
 
@@ -51,7 +63,7 @@ let idd_end = -i(vdd)[last]
 let vdd_end = v(VDD)[last]
 let vgn = v(xdut.gn)[last]
 let vgp = v(xdut.gp)[last]
-let vsrc = v(xdut.src)[last]
+let vsrc = v(vr)[last]
 let vkick = v(xdut.kick)[last]
 let vip = v(ip)[last]
 let ikick = @m.xdut.xkick.msky130_fd_pr__nfet_01v8[id][last]
@@ -67,6 +79,7 @@ let ipc_high = -i(vipc)[last]
 let outside = abs(i(vip)/ip_end - 1) gt 0.01
 let t_last = vecmax(outside*time)
 let vr_ratio = vsrc/(ut*ln(8))
+let vr_ut = vsrc/ut
 let low = -0.3
 let high = vdd_end + 0.3
 if (vr_ratio < 0.7) or (vr_ratio > 1.3)
@@ -96,6 +109,7 @@ echo "idd_ptat_na = $&idd_ptat_na"
 echo "idd_ratio = $&idd_ratio"
 echo "vr_mv = $&vr_mv"
 echo "vr_ratio = $&vr_ratio"
+echo "vr_ut = $&vr_ut"
 echo "vgs_m1_mv = $&vgs_m1_mv"
 echo "vgs_m2_mv = $&vgs_m2_mv"
 echo "vip_mv = $&vip_mv"
@@ -107,7 +121,7 @@ echo "path_pct = $&path_pct"
 * R(temp_c)/R(25 C) against the kit's own coefficient at the simulator's temperature
 let dt = v(tk)[0] - 25
 let tc1 = -1.47e-3 - 5e-7*v(rs)[0]
-let r_ratio = i(vr25)[last]/i(vrt)[last]
+let r_ratio = i(vr25)[last]/i(vrb)[last]
 let r_ratio_kit = 1 + tc1*dt + 2.7e-6*dt*dt
 let r_coefficient_error_pct = 100*abs(r_ratio/r_ratio_kit - 1)
 echo "r_ratio = $&r_ratio"
@@ -115,7 +129,7 @@ echo "r_ratio_kit = $&r_ratio_kit"
 echo "r_coefficient_error_pct = $&r_coefficient_error_pct"
 
 * I_P*R(25 C)/U_T, flat over temperature when the coefficient path cancels the resistor's coefficient
-let r25 = 0.1/abs(i(vr25)[last])
+let r25 = abs(vsrc/i(vr25)[last])
 let ip_r25_ut = ip_end*r25/ut
 echo "ip_r25_ut = $&ip_r25_ut"
 set ip_value = $&ip_end

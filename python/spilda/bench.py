@@ -6,7 +6,7 @@ from pathlib import Path
 from spilda.oppoint import (OperatingPointError, check_input_bias, check_operating_point, check_ptat,
                             check_rails, read_branch_currents, read_operating_point)
 
-PTAT_RESISTOR_NODE = "xdut.xptat.src"   # top of the PTAT resistor, I_P flows into it
+PTAT_RESISTOR_NODE = "xdut.vr"   # top of the PTAT resistor, I_P flows into it
 PROBE_SOURCE = "v.xh.vprobe"            # the fixture's copy of the PTAT resistor
 PROBE_VOLTS = 0.05
 RETURN_SOURCE = "v.xh.vreturn"          # the signal source's DC return

@@ -1,18 +1,12 @@
 Operating points with the node names of the channel bench, written by print all
 .subckt dut vdd iin
-xptat ptat
-xcore core
 vlog iin 0 0.45
-.ends
-.subckt core
+ip 0 vr 5.4n
+r1 vr 0 10Meg
 is1 0 s1 8n
 rs1 s1 0 10Meg
 is2 0 s2 8.1n
 rs2 s2 0 10Meg
-.ends
-.subckt ptat
-ip 0 src 5.4n
-r1 src 0 10Meg
 .ends
 .subckt harness iin
 rsource iin return 10G
@@ -24,9 +18,10 @@ vdd vdd 0 1.8
 xdut vdd iin dut
 xh iin harness
 .control
+set numdgt=10
 op
 print all > bench_op.txt
-alter @i.xdut.xptat.ip[dc] = 2p
+alter @i.xdut.ip[dc] = 2p
 op
 print all > bench_dead_op.txt
 .endc

@@ -1,11 +1,7 @@
 Start-up waveforms of known settling for the start-up bench
-.subckt ptat
-Vsrc SRC 0 pwl(0 0 190u 0 200u 0.055)
-.ends ptat
-
 * states rise from 1 ms with tau = 0.5 ms (BP) and 0.25 ms (LP)
 .subckt channel
-XPTAT ptat
+Vr VR 0 pwl(0 0 190u 0 200u 0.055)
 Vstep STEP 0 pwl(0 0 1m 0 1.001m 0.33)
 Rbp STEP VBP 1k
 Cbp VBP 0 0.5u
@@ -32,6 +28,6 @@ tran 10u 10m 0 10u
 linearize
 set wr_singlescale
 set wr_vecnames
-wrdata startup_waves.txt v(vdd) v(xdut.xptat.src) v(xdut.vbp) v(xdut.vlp) i(v.xh.vbp) i(v.xh.vlp) i(v.xh.vhp)
+wrdata startup_waves.txt v(vdd) v(xdut.vr) v(xdut.vbp) v(xdut.vlp) i(v.xh.vbp) i(v.xh.vlp) i(v.xh.vhp)
 .endc
 .end
