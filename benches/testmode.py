@@ -1,17 +1,6 @@
-import math
-
 from spilda import ac, bench
-from spilda.oppoint import thermal_voltage
+from spilda.prediction import predicted_f0
 from spilda.waves import read_figures, read_table
-
-# NOMINAL DESIGN VALUES
-# The prediction reads only the test current and the temperature. C is the state node's capacitance,
-# MIM, native gates and wiring with C1 and C2 averaged, from the core block bench at tt on the extracted
-# core. n is the loop's effective slope factor at tt, (ITEST/100)/(2 pi f0 C U_T) from this bench on the
-# extracted core, against 1.46 for a lone E-cell device.
-RATIO = 100
-CAPACITANCE = 23.1e-12
-SLOPE = 1.394
 
 folder = bench.run_folder()
 vdd, temp = bench.corner()
@@ -39,7 +28,7 @@ if not outside.any():
     raise RuntimeError("ITEST never moved after the enable edge")
 bench.emit("itest_settle_us", (time[outside].max() - 0.5e-3) * 1e6)
 
-predicted = reading / RATIO / (2 * math.pi * CAPACITANCE * SLOPE * thermal_voltage(temp))
+predicted = predicted_f0(reading, temp)
 bench.emit("f0_measured_hz", f0["off"])
 bench.emit("f0_predicted_hz", predicted)
 bench.emit("f0_error_pct", 100 * abs(predicted - f0["off"]) / f0["off"])
