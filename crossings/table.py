@@ -11,7 +11,8 @@ from grid import corners, name  # noqa: E402
 from spilda.waves import read_figures  # noqa: E402
 
 F0_LOW, F0_HIGH = 800.0, 1200.0
-FIGURES = {"ac": ["f0_hz", "q", "bp_peak_db"], "testmode": ["itest_na", "f0_predicted_hz", "f0_error_pct"]}
+FIGURES = {"ac": ["f0_hz", "q", "bp_peak_db"], "testmode": ["itest_na", "f0_predicted_hz", "f0_error_pct"],
+           "trim": ["code", "f0_test_hz", "error_test_pct", "f0_hz", "error_pct"]}
 BEGIN = "<!-- grid table, written by crossings/table.py from make crossings; do not edit by hand -->"
 END = "<!-- end of grid table -->"
 
@@ -24,11 +25,8 @@ def margin_pct(f0):
 ROWS_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 
 
-def figures(runs, corner):
-    found = {}
-    for bench, names in FIGURES.items():
-        found.update(read_figures(Path(runs) / bench / "spec" / bench / corner / "post.log", names))
-    return found
+def figures(runs, corner, bench):
+    return read_figures(Path(runs) / bench / "spec" / bench / corner / "post.log", FIGURES[bench])
 
 
 def rows(runs, benches):
@@ -58,7 +56,7 @@ def table(runs, points):
     worst = None
     for process, vdd, temp, passives in points:
         corner = name(process, vdd, temp, passives)
-        found = figures(runs, corner)
+        found = figures(runs, corner, "ac") | figures(runs, corner, "testmode")
         margin = margin_pct(found["f0_hz"])
         if worst is None or margin < worst[1]:
             worst = (corner, margin, found["f0_hz"])
@@ -67,6 +65,28 @@ def table(runs, points):
                      f"| {found['f0_predicted_hz']:.1f} | {found['f0_error_pct']:.2f} |")
     lines.append("")
     lines.append(f"Least margin: {worst[1]:.2f} % at {worst[0]} ({worst[2]:.1f} Hz).")
+    return "\n".join(lines)
+
+
+def trim_table(runs, points):
+    """Untrimmed f0 beside the code that the tester chose and the trimmed f0, at the test condition and at the point."""
+    lines = ["| point | f0 untrimmed (Hz) | code | f0 trimmed, 27 C and 1.8 V (Hz) | error (%) "
+             "| f0 trimmed, at the point (Hz) | error (%) |",
+             "|---|---|---|---|---|---|---|"]
+    worst_test = worst_point = None
+    for process, vdd, temp, passives in points:
+        corner = name(process, vdd, temp, passives)
+        untrimmed = figures(runs, corner, "ac")["f0_hz"]
+        found = figures(runs, corner, "trim")
+        if worst_test is None or found["error_test_pct"] > worst_test[1]:
+            worst_test = (corner, found["error_test_pct"])
+        if worst_point is None or found["error_pct"] > worst_point[1]:
+            worst_point = (corner, found["error_pct"])
+        lines.append(f"| {corner} | {untrimmed:.1f} | {found['code']:.0f} | {found['f0_test_hz']:.1f} "
+                     f"| {found['error_test_pct']:.2f} | {found['f0_hz']:.1f} | {found['error_pct']:.2f} |")
+    lines.append("")
+    lines.append(f"Largest trimmed error: {worst_test[1]:.2f} % at the test condition ({worst_test[0]}'s process and "
+                 f"passives), {worst_point[1]:.2f} % at the point's own supply and temperature ({worst_point[0]}).")
     return "\n".join(lines)
 
 
@@ -89,5 +109,6 @@ if __name__ == "__main__":
     if missing:
         parser.error(f"the grid table needs the {', '.join(missing)} bench")
     note = Path(args.note)
-    text = table(args.runs, corners()) + "\n\nEvery row over the grid, as signoff judged it:\n\n" + rows(args.runs, benches)
+    text = (table(args.runs, corners()) + "\n\nTrimmed by the tester's procedure (trim bench):\n\n"
+            + trim_table(args.runs, corners()) + "\n\nEvery row over the grid, as signoff judged it:\n\n" + rows(args.runs, benches))
     note.write_text(replace(note.read_text(), text))

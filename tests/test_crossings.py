@@ -13,10 +13,12 @@ spec.loader.exec_module(table)
 POINTS = [("ss", 1.62, 0, "high"), ("fs", 1.98, 70, "low")]
 
 
-def write_run(runs, point, f0, predicted=1000.0, ac_extra=""):
+def write_run(runs, point, f0, predicted=1000.0, ac_extra="", trimmed=(18, 1000.0, 0.0, 1000.0, 0.0)):
     corner = table.name(*point)
+    trim = "".join(f"{key} = {value}\n" for key, value in zip(table.FIGURES["trim"], trimmed))
     for bench, text in (("ac", f"f0_hz = {f0}\nq = 2.05\nbp_peak_db = 0.4\n{ac_extra}"),
-                        ("testmode", f"itest_na = 500\nf0_predicted_hz = {predicted}\nf0_error_pct = 1.5\n")):
+                        ("testmode", f"itest_na = 500\nf0_predicted_hz = {predicted}\nf0_error_pct = 1.5\n"),
+                        ("trim", trim)):
         folder = runs / bench / "spec" / bench / corner
         folder.mkdir(parents=True)
         (folder / "post.log").write_text(text)
@@ -58,6 +60,31 @@ def test_garbled_figure_fails(tmp_path):
     write_run(tmp_path, POINTS[0], "nan")
     with pytest.raises(ValueError):
         table.table(tmp_path, POINTS[:1])
+
+
+# TRIM TABLE
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_largest_trimmed_errors_picked_in_either_order(tmp_path, order):
+    write_run(tmp_path, POINTS[0], 820.0, trimmed=(7, 1025.0, 2.5, 1010.0, 1.0))
+    write_run(tmp_path, POINTS[1], 1150.0, trimmed=(3, 990.0, 1.0, 960.0, 4.0))
+    text = table.trim_table(tmp_path, [POINTS[k] for k in order])
+    assert ("Largest trimmed error: 2.50 % at the test condition (ss_1v62_0c_high's process and passives), "
+            "4.00 % at the point's own supply and temperature (fs_1v98_70c_low).") in text
+    assert "| ss_1v62_0c_high | 820.0 | 7 | 1025.0 | 2.50 | 1010.0 | 1.00 |" in text
+
+
+def test_missing_trim_run_fails(tmp_path):
+    write_run(tmp_path, POINTS[0], 1000.0)
+    (tmp_path / "trim" / "spec" / "trim" / table.name(*POINTS[0]) / "post.log").unlink()
+    with pytest.raises(ValueError):
+        table.trim_table(tmp_path, POINTS[:1])
+
+
+def test_garbled_trim_figure_fails(tmp_path):
+    write_run(tmp_path, POINTS[0], 1000.0, trimmed=(18, "garbled", 0.0, 1000.0, 0.0))
+    with pytest.raises((ValueError, TypeError)):
+        table.trim_table(tmp_path, POINTS[:1])
 
 
 # NOTE
