@@ -50,8 +50,9 @@ E+ mirror adds (the note on node 2's larger mirror). The loop is linear although
   settled, and then lets them go (the note on channel start-up).
 
 PTAT bias with resistor-coefficient cancellation
-   The bias is a weak-inversion beta multiplier with a res_xhigh_po resistor of 1541.4 um in ten segments.
-   Its current I_P is I_O, about 5.03 nA at tt (ptat block bench, tt, schematic). A plain PTAT puts a
+   The bias is a weak-inversion beta multiplier whose res_xhigh_po resistor is a cell of its own,
+   ``ptat_resistor``, placed beside it. At the default trim code the resistor is 55 unit segments of
+   28.025 um (1541.4 um). Its current I_P is I_O, about 5.03 nA at tt (ptat block bench, tt, schematic). A plain PTAT puts a
    voltage proportional to U_T across the resistor. The resistor's own coefficient, about -2500 ppm/K,
    then makes R alone span 1.60 to 1 between slow and fast, where the f0 row allows 1.5 to 1 for every
    term together (the note on f0 at the corners). Both sides of the pair are built from one unit, two
@@ -74,28 +75,16 @@ Native-gate share of C
    corner moves C by about 0.8 % either way. C1 is 22.95 pF and C2 23.27 pF (core block bench, tt,
    extracted core). Every state capacitor is referred to VSS and has no supply terminal.
 
+f0 trim
+   The resistor is a fixed part of 42 units and five binary parts of 1, 2, 4, 8 and 16 units. A high
+   TRIM<k> closes an nfet switch that shorts its part, so R runs from 73 units at code 0 to 42 units at
+   code 31, and f0 goes as 1/R. The tester reads ITEST and picks the code, as described in the section
+   on the f0 trim.
+
 Test current
    A static pin, TEST_EN, switches a sink of 100 I_O onto the ITEST pad. The test mirror runs from its
    own always-on copy of 2 I_O, with a 50x output whose gate stays biased, and TEST_EN switches only its
    drain path. Its DC reading predicts f0 without an AC sweep, as described under Test mode.
-
-Departures from the architecture
-   The landed design departs from the Spilda architecture in these points:
-
-   - I_P is set by the PTAT with the coefficient path above, and its resistor length centres f0 on the
-     grid of every corner that the specification's ranges allow. The architecture's budget of about
-     4.8 nA from U_T ln 8/R no longer holds.
-   - The native gate's share of C is 93 %, against the 40 % gate share of the architecture (Signal
-     path). Thin-oxide pfet gates from VDD were tried and dropped (the design review, finding S9, and the
-     note on f0 at the corners, attempt 2).
-   - The reference diode carries 2 I_O (K = 2), against I_O in the architecture (Signal path).
-   - The source nodes sit at 67 mV (core block bench, tt, extracted core), below the 110 mV that the
-     architecture (Signal path) asks for. The followers' sinks work there as controlled sinks.
-   - The input node sits near 0.72 V at tt, not 0.45 V.
-   - The architecture gives the outputs a compliance of 0.6 V to VDD. That range was not swept.
-   - The states' preset (``state_start``), the LP leak and the HP output's DC part of 2 I_O are not in
-     the architecture.
-
 
 Block diagram
 -------------
@@ -159,6 +148,11 @@ Ports
      - output
      - sink, read with the pad held at 0.9 V
      - 100 I_O when TEST_EN is high. 1.6 pA when low, 16 pA at fast (testmode bench, extracted core).
+   * - TRIM4 to TRIM0
+     - input
+     - static CMOS levels
+     - f0 trim code, TRIM4 the most significant bit. A higher code gives a higher f0. The default code is
+       18 (TRIM4 and TRIM1 high), at which every figure below is given. See f0 trim.
 
 The next stage's mirror input is modelled by the pfet diode above. Every output sinks current, so the
 next stage must take a DC part of I_O or 2 I_O as well as the signal.

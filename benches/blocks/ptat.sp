@@ -6,7 +6,7 @@ PTAT reference block bench
 * the resistor returns through vrb, which reads the current in the PTAT's own resistor
 vdd VDD 0 pwl(0 0 {tramp} {vdd})
 xdut VDD 0 ip vr ptat
-xres vr rb 0 t0 t1 t2 t3 t4 ptat_resistor
+xres vr rb 0 t0 t1 t2 t3 t4 ptat_resistor tcorner={temp_c}
 vrb rb 0 0
 vip ip nb 0
 
@@ -27,7 +27,7 @@ xnbb nbm nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=12.5 ad=1.16 as=1.16 pd=8.58 ps=8.
 * It has its own supply, and its output is held at 0.3 V until 3 ms, then ramped to 1.0 V by 3.5 ms.
 vddc VDDC 0 pwl(0 0 {tramp} {vdd})
 xcopy VDDC 0 ipc vrc ptat
-xresc vrc 0 0 t0 t1 t2 t3 t4 ptat_resistor
+xresc vrc 0 0 t0 t1 t2 t3 t4 ptat_resistor tcorner={temp_c}
 vipc ipc 0 pwl(0 0 {tramp} 0.3 3m 0.3 3.5m 1.0)
 
 * TEMPERATURE PROBE
