@@ -1,7 +1,7 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/spilda.toml
-BENCHES := ac thd dr testmode idd startup loop function supply
+BENCHES := ac thd dr testmode idd startup loop function supply trim
 BLOCKS := core_block log_in_block ptat_block
 CROSSINGS = $(shell $(PYTHON) crossings/grid.py --names | tr ' ' ,)
 # dr takes about 20 minutes a corner on one core, so it is judged at the locked corners only
