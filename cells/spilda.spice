@@ -6,7 +6,7 @@ XLOG VDD VSS IIN VIN IFOL VCN log_in
 XCORE VDD VSS VIN VBP VLP VREF IB1 IB2 VCN VCP S1 S2 IB1 IB2 core
 XWELL VDD VSS S1 S2 wells
 XEXP VDD VSS VIN VBP VLP VREF IBP ILP IHP VCN exp_out
-XTEST VDD VSS TEST_EN ITEST ITM test_mirror
+XTEST VDD VSS TEST_EN ITEST ITM VCN test_mirror
 XSTART VDD VSS VREF VBP VLP state_start
 
 * WIRE LOADS
