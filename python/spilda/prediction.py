@@ -12,8 +12,8 @@ from spilda._validate import number
 from spilda.oppoint import thermal_voltage
 
 RATIO = 100              # ITEST / I_O: the private 2 I_O copy times the test mirror's 50
-CAPACITANCE = 23.1e-12   # F
-SLOPE = 1.394
+CAPACITANCE = 23.1e-12   # F, mean of C1 22.93 pF and C2 23.26 pF (core block bench, tt, extracted core)
+SLOPE = 1.385            # testmode bench, tt, extracted core, with the private copy cascoded (1.394 without)
 
 
 def predicted_f0(itest, temp_c):
