@@ -7,7 +7,8 @@ or run that covers it. Findings S1 and S2 come from a second reading of the arch
 running the first cut, R12 to R16 from a review of the plan for the corners, the layout and the model,
 R17 to R20 from a reading of the landed design against the whole corner grid and the architecture's f0
 budget, R21 and P1 to P5 from a read of the drawn core, its extraction and its well junctions, S9 to
-S14 from a review of the proposed changes for f0 over the corners, made by a reader with no part in them, and M1 to M17 from a comparison of the model's draft equations with the core's netlist, made before
+S14 from a review of the proposed changes for f0 over the corners, made by a reader with no part in them, R22 to R26
+from a review of the plan for the f0 trim, and M1 to M17 from a comparison of the model's draft equations with the core's netlist, made before
 the model was built. The figures of M1 to M17 come from operating-point and AC decks of the channel at
 tt on the schematic core, unless a row names another run.
 No limit of the specification was eased for any of them.
@@ -256,6 +257,56 @@ figure is wrong, *hides* means a failure could pass unseen.
        1.6 dB to 1.9 dB first estimated (loop and supply benches, five corners, extracted core).
      - row ``loop_stability`` and the supply bench at five corners; ``tests/test_wells.py``; the note on
        the well junctions.
+   * - R22
+     - Drawing the PTAT would take the resistor's temperature coefficient out of every channel bench,
+       because ngspice drops it and the schematic applies it by scaling each segment's length with
+       temp_c, while an extracted resistor keeps its drawn length. f0 would read about 868 Hz at slow and
+       1062 Hz at fast. The coefficient row measured two separate copies in the block bench, so nothing
+       would fail.
+     - hides f0 at the corners
+     - The resistor string and its trim switches are their own cell, ``ptat_resistor``, placed beside the
+       PTAT in the channel, so every channel bench can keep it as a schematic that carries the
+       coefficient. The coefficient row now measures the PTAT's own resistor in place, V_R over its
+       current against a copy held at 25 C with the same code, and compares the ratio with the kit's
+       coefficient at the simulator's temperature. A copy of the cell with the coefficient removed misses
+       the row by 6.29 % against 1 % (ptat block bench, slow, schematic, one-off run).
+     - row ``resistor_coefficient`` at five corners and at the codes' ends (the note on the trim code's
+       ends).
+   * - R23
+     - The trim carries the test prediction's error at the test condition into f0. The private 2 I_O copy
+       for the test mirror was the only uncascoded copy, so ITEST moved 5.4 % from 1.62 V to 1.98 V at ss,
+       0 C, high R and C, where f0 moves 1.5 %. At 27 C and 1.8 V the prediction missed by up to 2.41 %
+       (ff, high R and C) and 2.25 % (ss, low R and C).
+     - degrades trimmed f0
+     - TESTPATH_R23
+     - rows ``trim_test`` and ``trim_corner`` (trim bench) at five corners and over the grid in
+       ``make crossings``; row ``f0_prediction``; the note on the test path.
+   * - R24
+     - Under mismatch the trim writes the test path's own mismatch into f0. The test diode was one
+       W = 8, L = 4 device (32 um2, 1.55 % of current), so with the private copy and the output the test
+       path carried about 1.7 %, and trimmed sigma would have been about 2.2 %, wider than untrimmed.
+     - degrades trimmed f0
+     - The test diode is four units and the output 200 units of the same size, each its own instance
+       (128 um2 and 6400 um2). Trimmed f0 under mismatch is judged by its spread over 30 samples, which
+       includes the core's own part that ITEST does not see.
+     - row ``trim_spread`` (trim bench, 30 samples at tt); row ``f0_mismatch`` stays at the default code.
+   * - R25
+     - The default code gives 969 Hz at tt, so a part trimmed to 1 kHz carries every branch current
+       higher by about 1000/969, and the supply current rises with it.
+     - minor
+     - The trimmed part's supply current is given in the datasheet. Row ``idd`` stays judged at the
+       default code.
+     - idd bench at tt at the default code and at the code the tester picks (the section on the f0 trim
+       in the datasheet).
+   * - R26
+     - The codes' ends change the PTAT pair's current density by 0.75 and 1.32, so V_R and its
+       temperature cancellation move with the code, by up to half a step of the code at code 0.
+     - minor
+     - The procedure keeps a second reading and moves one code when it lands more than half a step from
+       1 kHz. V_R moves -0.55 % to -1.11 % at code 0 and +0.49 % to +1.07 % at code 31 over the five
+       corners, and the spread of I_P R25/U_T over 0 C to 70 C at tt is 0.87 % at code 0 and 0.38 % at
+       code 31 against 0.59 % at the default (ptat block bench, schematic).
+     - the note on the trim code's ends; the trim bench.
    * - P1
      - The drawn core declared none of the kit's fill-block layers. Over the E-cell rows 1526 um2 of the
        2061 um2 of diffusion lay more than 0.5 um from any met1, open on met2 to met4, and the gate-track
