@@ -76,8 +76,10 @@ Native-gate share of C
 
 Test current
    A static pin, TEST_EN, switches a sink of 100 I_O onto the ITEST pad. The test mirror runs from its
-   own always-on copy of 2 I_O, with a 50x output whose gate stays biased, and TEST_EN switches only its
-   drain path. Its DC reading predicts f0 without an AC sweep, as described under Test mode.
+   own always-on copy of 2 I_O, cascoded from VCP as the copies that set f0 are, into a diode of four
+   units and a 50x output of 200 units of the same size. The output's gate stays biased, and TEST_EN
+   switches only its drain path. Its DC reading predicts f0 without an AC sweep, as described under Test
+   mode.
 
 Departures from the architecture
    The landed design departs from the Spilda architecture in these points:
@@ -507,7 +509,7 @@ capacitance and slope factor. A production tester uses it as follows:
 
       f0 = I_TEST / (100 x 2 pi x C x n x U_T)
 
-   with C = 23.1 pF and n = 1.394, and U_T = kT/q at the die's known temperature. C is the mean of C1 and
+   with C = 23.1 pF and n = 1.385, and U_T = kT/q at the die's known temperature. C is the mean of C1 and
    C2 from the core block bench at tt on the extracted core. n is the loop's effective slope factor,
    (I_TEST/100)/(2 pi f0 C U_T), fitted from the testmode bench at tt on the extracted core. It is lower
    than the 1.46 of a lone E-cell device.

@@ -146,7 +146,7 @@ when it disagrees with the simulator's temperature.
 | TEST_EN | input | static CMOS level, high enables the test current |
 | ITEST | output | sink current of 100 I_O when enabled, read with the pad at 0.9 V; 1.6 pA when not (16 pA at fast) |
 
-The f0 prediction is f0 = I_TEST/(100 x 2 pi x C x n x U_T), with C = 23.1 pF and n = 1.394, the node
+The f0 prediction is f0 = I_TEST/(100 x 2 pi x C x n x U_T), with C = 23.1 pF and n = 1.385, the node
 capacitance and the loop's effective slope factor at tt with the core extracted.
 
 The drawn core is 166 um x 201 um (`doc/core_layout.png`, made by `make picture`). Each node's E cells
