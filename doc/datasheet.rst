@@ -494,9 +494,9 @@ capacitance and slope factor. A production tester uses it as follows:
 
 1. Drive TEST_EN high and hold the ITEST pad at 0.9 V. The testmode bench takes the prediction's
    reading at 0.9 V. It also prints ITEST at 0.5 V and 1.3 V, whose figures are not recorded.
-2. Wait for ITEST to settle. The testmode bench measures the time ITEST takes to come within 1 % of its
-   DC reading after the enable edge, but that figure is not among the recorded results, so we give none
-   here.
+2. Wait at least 0.5 ms for ITEST to settle. It comes within 1 % of its DC reading 324 us after the
+   enable edge at tt and 380 us at slow (testmode bench, extracted core), because the diode's gate
+   carries 204 unit gates.
 3. Read I_TEST and predict
 
    ::
@@ -507,8 +507,7 @@ capacitance and slope factor. A production tester uses it as follows:
    C2 from the core block bench at tt on the extracted core. n is the loop's effective slope factor,
    (I_TEST/100)/(2 pi f0 C U_T), fitted from the testmode bench at tt on the extracted core. It is lower
    than the 1.46 of a lone E-cell device.
-4. Screen the predicted f0 against the specification's limits of 800 Hz to 1200 Hz. There is no trim,
-   so a part outside them is rejected, not adjusted.
+4. Choose the trim code from the prediction, as described under f0 trim.
 
 The channel keeps filtering while TEST_EN is high. f0 moves by less than 0.001 % (testmode bench, every
 corner, extracted core), because the test mirror's gate stays biased from its own copy of 2 I_O and
@@ -558,6 +557,101 @@ Over the 40 points of the grid the error lies between 0.15 % and 4.31 % (the not
 is largest where the process and the passives pull f0 apart, ss with low R and C and ff with high R and
 C. The prediction was not run under mismatch, and the silicon terms under Limitations are not in these
 figures.
+
+
+f0 trim
+-------
+
+The trim sets the PTAT resistor, and with it I_O and f0, from the test reading. The specification's
+rows are all judged at the default code 18, untrimmed. Code k leaves 73 - k units of the resistor in the
+string, so f0 goes as 55/(73 - k) of its value at the default code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Code
+     - Resistor (units)
+     - f0 at tt (Hz)
+     - Step to the next code
+   * - 0
+     - 73
+     - 727.9
+     - 1.4 %
+   * - 18 (default)
+     - 55
+     - 969.2
+     - 1.9 %
+   * - 31
+     - 42
+     - 1272.0
+     - 2.4 % (from code 30)
+
+f0 comes from the ac bench at tt on the extracted core (``--at trim_code=0,18,31``). It follows 1/R
+within 0.31 % at both ends (the note on the trim code's ends).
+
+The tester works at 27 C and 1.8 V:
+
+1. Read ITEST at the default code and predict f0 as under Test mode.
+2. Choose the code k whose f0 x 55/(73 - k) lies nearest 1 kHz, within 0 to 31, and apply it.
+3. Read ITEST again. If the new prediction lies more than half a step from 1 kHz, move one code toward
+   it.
+4. Write the code into the chip's fuses or register that drive TRIM4 to TRIM0, and drive TEST_EN low.
+
+Trimmed accuracy (trim bench, extracted core, no mismatch; each corner's process and passives at the test
+condition, then the corner's own supply and temperature):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 18 18 18
+
+   * - Corner
+     - Code
+     - f0 at 27 C, 1.8 V (Hz)
+     - Error (%)
+     - f0 at the corner (Hz)
+     - Error (%)
+   * - tt
+     - 20
+     - 1006.2
+     - 0.62
+     - 1006.2
+     - 0.62
+   * - slow
+     - 28
+     - 1010.2
+     - 1.02
+     - 996.8
+     - 0.32
+   * - fast
+     - 9
+     - 997.9
+     - 0.21
+     - 1011.4
+     - 1.14
+   * - sf_cold
+     - 27
+     - 991.9
+     - 0.81
+     - 977.3
+     - 2.28
+   * - fs_hot
+     - 10
+     - 1012.5
+     - 1.25
+     - 1028.9
+     - 2.89
+
+The project's rows ask for at most 3 % at the test condition and 5 % at the corner. GRID_TRIM_SENTENCE
+Under mismatch, trimmed f0 at the test condition has a sigma/mean of 0.0135 over 30 samples at tt,
+against a limit of 0.02 (trim bench, 30 seeded samples, extracted core), with a mean of 995.5 Hz. What
+remains is the core's own mismatch, which ITEST does not see, and the test path's, which the trim writes
+into f0. The prediction's remaining error at the test condition, up to 1.8 % over the ten process and
+passive points, is a term of the state capacitance that a DC reading cannot carry (the note on the test
+path).
+
+A part trimmed to 1 kHz at tt takes code 20 and draws 208.6 nA, against 200.8 nA at the default code (idd
+bench, tt, extracted core).
 
 
 Verilog-A model
@@ -750,6 +844,13 @@ Limitations
   0 C, high R and C) and 1180.5 Hz (fs, 1.98 V, 70 C, low R and C), 1.63 % inside the limit at worst (ac
   bench, extracted core, ``make crossings``). A threshold gap about 3.1 mV away from the kit's uses that
   up.
+- The trim removes the spread that ITEST sees, not the state capacitance's. The native gate's C-V,
+  the kit's thick-oxide overlap corner and the MIM corner leave the prediction up to 1.8 % off at the test
+  condition (the note on the test path), and silicon's gate-oxide spread of about ±3.4 % of f0 is not
+  in any kit run and not seen by ITEST either.
+- Under mismatch 6 of 30 trimmed samples lie more than 2 % from 1 kHz at the test condition, and one lies
+  3.12 % from it (trim bench, 30 seeded samples at tt, extracted core). The row on the trimmed test
+  error is judged at the corners without mismatch; the samples are judged by their spread.
 - The grid is run without mismatch.
 - Mismatch was run only at tt. Under mismatch the HP output at f0/10 reads -23.3 dB at worst over 30
   samples, -31.7 dB on average with a spread (one sigma) of 6.1 dB, against -32.3 dB nominal (ac bench, tt,

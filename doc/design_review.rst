@@ -278,7 +278,14 @@ figure is wrong, *hides* means a failure could pass unseen.
        0 C, high R and C, where f0 moves 1.5 %. At 27 C and 1.8 V the prediction missed by up to 2.41 %
        (ff, high R and C) and 2.25 % (ss, low R and C).
      - degrades trimmed f0
-     - TESTPATH_R23
+     - The private copy is cascoded from VCP, as the f0 copies are, and ITEST now moves 1.48 % from
+       1.62 V to 1.98 V where f0 moves 1.51 %. The terms left were traced on one-off patched copies
+       by device type: the pfets and the test path's own thresholds now move ITEST and f0 together
+       within 0.03 %; what remains is the state capacitance (the native gate's C-V, the kit's
+       thick-oxide overlap corner, the MIM corner), which no DC reading carries. The prediction's error
+       at the test condition now spans -1.68 % to +1.81 % over the ten process and passive points,
+       against -2.25 % to +2.41 % before, and n was refitted to 1.385 (testmode bench, extracted core,
+       the note on the test path).
      - rows ``trim_test`` and ``trim_corner`` (trim bench) at five corners and over the grid in
        ``make crossings``; row ``f0_prediction``; the note on the test path.
    * - R24

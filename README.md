@@ -6,7 +6,8 @@ BP and HP current outputs. A PTAT bias sets the integrators' current I_O, so f0 
 The PTAT's resistor voltage rises more slowly than U_T by the resistor's own temperature coefficient, so
 I_O R/U_T stays flat over temperature, and f0 moves by 1.9 % from 0 C to 70 C at tt. 93 % of each state
 capacitance is native thick-oxide gate, which the process corners do not move. A static pin switches on a test current
-of 100 I_O whose DC reading predicts f0.
+of 100 I_O whose DC reading predicts f0, and a five-bit trim of the PTAT resistor lets the tester set f0
+to 1 kHz from that reading.
 
 The circuit is hand-written SPICE in `cells/`, one block a file. The testbenches are plain ngspice
 decks in `benches/`, and the measurements are the Python package in `python/spilda/`. A Verilog-A model
@@ -128,14 +129,15 @@ when it disagrees with the simulator's temperature.
 
 | block | file | function |
 |---|---|---|
-| ptat | `cells/ptat.spice` | weak-inversion beta multiplier with res_xhigh_po, a low-threshold path that cancels the resistor's coefficient, and its own start-up; the resistor subcircuit applies the kit's coefficient at temp_c |
+| ptat | `cells/ptat.spice` | weak-inversion beta multiplier, a low-threshold path that cancels the resistor's coefficient, and its own start-up |
+| ptat_resistor | `cells/ptat_resistor.spice` | the PTAT's res_xhigh_po string beside it: a fixed part of 42 unit segments and trim parts of 16, 8, 4, 2 and 1 units, each shorted by an nfet switch; it applies the kit's coefficient at temp_c |
 | bias | `cells/bias.spice` | copies of I_P: I_B, I_O/Q, 2 I_O, the input bias, the test copy, and the cascode lines VCN and VCP |
 | log_in | `cells/log_in.spice` | log device with a local loop (integrator and follower) that drives v_in, so the input node stays small |
 | core | `cells/core.spice`, drawn by `layout/core.py` | the two DC-stabilized integrators, their E cells with bodies on their source nodes in isolated p-wells, the followers, and C1, C2 of MIM over native gates; fill blocks over the whole block, a VSS track between the states' gate tracks, every port pinned at the edge |
 | wells | `cells/wells.spice` | the junction capacitance of the E cells' p-wells and deep n-wells, which Magic does not extract, from the kit's junction parameters at temp_c and the operating reverse bias |
 | state_start | `cells/state_start.spice` | holds both states at VREF, their DC value, until the bias has settled after power-up |
 | exp_out | `cells/exp_out.spice` | cascoded expanders for BP (scaled by 1/Q) and LP, and the HP sum |
-| test_mirror | `cells/test_mirror.spice` | 100 I_O from a private, always-on copy of 2 I_O, with TEST_EN switching the drain |
+| test_mirror | `cells/test_mirror.spice` | 100 I_O from a private, always-on, cascoded copy of 2 I_O into a diode of four units and an output of 200, with TEST_EN switching the drain |
 | spilda | `cells/spilda.spice` | the channel |
 
 | port | direction | description |
@@ -145,6 +147,7 @@ when it disagrees with the simulator's temperature.
 | IBP, ILP, IHP | output | sink currents; DC parts I_O, 2 I_O and 2 I_O; unity gain in each pass band |
 | TEST_EN | input | static CMOS level, high enables the test current |
 | ITEST | output | sink current of 100 I_O when enabled, read with the pad at 0.9 V; 1.6 pA when not (16 pA at fast) |
+| TRIM4 to TRIM0 | input | static CMOS levels, the f0 trim code; default 18, and a higher code gives a higher f0 |
 
 The f0 prediction is f0 = I_TEST/(100 x 2 pi x C x n x U_T), with C = 23.1 pF and n = 1.385, the node
 capacitance and the loop's effective slope factor at tt with the core extracted.
@@ -173,7 +176,7 @@ the BP output's response at f0 to the input through the BP gain, and then steps 
 E+ mirror through the drawn wiring, and checks each matched group's centroid and symmetry, a shorted dummy
 at each end of every row, and equal metal and fill block over every unit.
 
-Four planted faults are caught in CI. `tests/faults/damping_ratio.patch` doubles the damping current and
+Five planted faults are caught in CI. `tests/faults/damping_ratio.patch` doubles the damping current and
 must fail the Q row. `tests/faults/c2_array_short.patch` leaves one of the five rows of C2's native gate
 array out, in the schematic and the drawing alike. It has two entries: one must fail the f0 row, which it
 misses at fast (1299.7 Hz, ac bench, extracted core, on a patched copy), and one the project's row
@@ -182,7 +185,10 @@ copy, the model bench at tt read C2 of 18.5 pF against 22.4 pF and a model f0 of
 `tests/faults/layout_source_tap.patch` leaves out the contact that takes each source node out of its p-tap
 strip in `layout/core.py`, and must fail LVS. `tests/faults/core_unit_swap.patch` swaps the first two
 units of node 1's common-centroid row, which still passes DRC and LVS, and `make matching` must report
-it off centre.
+it off centre. `tests/faults/trim_weights.patch` puts the 8-unit and 4-unit trim parts' switches on each
+other's bit. The default code is unchanged, so only the trim bench sees it: the tester lands on code 10
+at fast and f0 at the test condition misses 1 kHz by 4.72 %, which must fail the row trim_test (trim
+bench, extracted core, on a patched copy).
 
 The model bench (`benches/model.py`) simulates the PTAT, bias and output blocks alone with their ports
 held at the channel's voltages, and the channel with replicas of its translinear devices and AC

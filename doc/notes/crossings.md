@@ -2,11 +2,14 @@
 
 The specification's ranges allow every combination of process (tt, ss, ff, sf, fs), supply (1.62 V, 1.98 V),
 temperature (0 C, 70 C) and passive corner (R and C low or high together), 40 points in all, beyond the five
-locked corners. `make crossings` runs the ac and testmode benches once at each point, with the resistor's
+locked corners. `make crossings` runs every bench but dr once at each point, with the resistor's
 coefficient applied through temp_c, the core extracted and no mismatch (configuration
-`crossings/crossings.toml`, written by `crossings/grid.py`), and writes the table below with
-`crossings/table.py`. The margin is the distance of f0 inside 800 Hz to 1200 Hz, as a share of the nearer
-limit.
+`crossings/crossings.toml`, written by `crossings/grid.py`), and writes the tables below with
+`crossings/table.py` from the ac, testmode and trim benches and signoff's row tables. The margin is the
+distance of f0 inside 800 Hz to 1200 Hz, as a share of the nearer limit. The first table is at the
+default trim code. The second gives the code that the tester's procedure chose at 27 C and 1.8 V with
+the point's process and passives, and the trimmed f0 at that test condition and at the point's own
+supply and temperature.
 
 <!-- grid table, written by crossings/table.py from make crossings; do not edit by hand -->
 | point | process | VDD | temp | R, C | f0 (Hz) | margin (%) | Q | BP peak (dB) | ITEST (nA) | f0 predicted (Hz) | prediction error (%) |

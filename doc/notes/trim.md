@@ -51,36 +51,45 @@ most 5 %) and `trim_spread` (sigma/mean of f0_test_hz over 30 samples at tt, at 
 
 ## Results at the locked corners
 
-Trim bench, extracted core, no mismatch, run `/work/runs/B/trim_corners`:
+Trim bench, extracted core, no mismatch, at the five locked corners, with the cascoded test path of four
+diode units and 200 output units (the note on the test path):
 
 | corner | prediction at 18 | first code | second prediction | code | f0 at 27 °C, 1.8 V | error | f0 at the corner | error |
 |---|---|---|---|---|---|---|---|---|
-| tt | 969.3 Hz | 20 | 1006.3 Hz | 20 | 1006.2 Hz | 0.62 % | 1006.2 Hz | 0.62 % |
-| slow | 819.3 Hz | 28 | 1003.8 Hz | 28 | 1010.2 Hz | 1.02 % | 996.8 Hz | 0.32 % |
-| fast | 1171.4 Hz | 9 | 1005.3 Hz | 9 | 997.9 Hz | 0.21 % | 1011.4 Hz | 1.14 % |
-| sf_cold | 842.8 Hz | 27 | 1009.3 Hz | 27 | 991.9 Hz | 0.81 % | 977.2 Hz | 2.28 % |
-| fs_hot | 1140.7 Hz | 10 | 994.3 Hz | 10 | 1012.5 Hz | 1.25 % | 1028.9 Hz | 2.89 % |
+| tt | 969.1 Hz | 20 | 1006.6 Hz | 20 | 1006.2 Hz | 0.62 % | 1006.2 Hz | 0.62 % |
+| slow | 820.7 Hz | 28 | 1008.2 Hz | 28 | 1010.2 Hz | 1.02 % | 996.8 Hz | 0.32 % |
+| fast | 1169.4 Hz | 9 | 1001.5 Hz | 9 | 997.9 Hz | 0.21 % | 1011.4 Hz | 1.14 % |
+| sf_cold | 838.7 Hz | 27 | 1006.9 Hz | 27 | 991.9 Hz | 0.81 % | 977.3 Hz | 2.28 % |
+| fs_hot | 1146.2 Hz | 10 | 997.3 Hz | 10 | 1012.5 Hz | 1.25 % | 1028.9 Hz | 2.89 % |
 
 Both rows are met at every corner. The error at the test condition is mostly the prediction's own error
-there (f0_test over the second prediction, −1.73 % at sf_cold, +1.83 % at fs_hot, under 0.75 % at the
-others). The move to the corner's own supply and temperature adds −1.47 % to +1.62 %, in the same
-direction as the prediction's error at sf_cold and fs_hot, which is why fs_hot is the worst corner. No
-corner needed the second reading's correction.
+there (f0_test over the second prediction, −1.49 % at sf_cold, +1.52 % at fs_hot, under 0.4 % at the
+others), which the note on the test path traces to the state capacitance. The move to the corner's own
+supply and temperature adds −1.47 % to +1.62 %, in the same direction as the prediction's error at
+sf_cold and fs_hot, which is why fs_hot is the worst corner. No corner needed the second reading's
+correction. The codes and f0 are the same as with the earlier, uncascoded test path, whose first
+predictions differed by up to 0.6 %.
+
+The whole grid, untrimmed and trimmed, is in the note on the crossings.
 
 ## Mismatch
 
-Over 30 samples at tt (trim bench, extracted core, run `/work/runs/B/trim_samples`, 6.5 minutes on three
-cores) f0_test has a mean of 994.2 Hz and a sigma/mean of 0.0250, which misses the 0.02 of `trim_spread`.
-Untrimmed, the same 30 samples give 0.0165 (ac bench, tt, extracted core, run `/work/runs/B/ac_samples`).
-Codes range from 17 to 23, and one sample took the correction. At the test condition 9 of the 30 samples
-are more than 3 % from 1 kHz, the worst 5.58 %. `trim_test` judges the part without mismatch and does not
-see them.
+Over 30 samples at tt (trim bench, extracted core, 30 seeded samples) f0_test has a mean of 995.5 Hz and
+a sigma/mean of 0.0135, inside the 0.02 of `trim_spread`. It runs from 968.8 Hz to 1021.1 Hz, the codes
+from 18 to 21, and two samples took the correction. Six samples lie more than 2 % from 1 kHz at the test
+condition and one more than 3 % (3.12 %). `trim_test` judges the part without mismatch, so it does not see
+that sample. What the trim cannot remove is the core's own mismatch (E cells, mirrors, C), which ITEST
+does not see, and the test path's own, which it writes into f0.
 
-The cause is the one found in the design review (R24). The first prediction spreads by 2.7 %, and f0_test
-over the second prediction by 2.4 %. That ratio holds the test path's own mismatch and the core's, which
-ITEST does not see, and the trim writes all of it into f0 in place of the global spread that it removes.
-The fix is the one that the review gives, a test diode of four units and an output of 200, which takes the
-test path to about 1 %. Until then the row stands in the open items, and its limit is kept.
+With the first test path (one diode of 32 um2, an output of 50 units) the same bench gave a sigma/mean
+of 0.0250 and 9 of 30 samples beyond 3 %, the worst 5.58 %, which missed the row. The test path's
+mismatch was written into f0 (the design review, finding R24). The diode of four units and the output of
+200 units brought it to 0.0135.
+
+## Supply current of a trimmed part
+
+A part trimmed to 1 kHz at tt takes code 20 and draws 208.6 nA, against 200.8 nA at the default code
+(idd bench, tt, extracted core, `--at trim_code=18,20`). The idd row stays judged at the default code.
 
 ## Planted fault
 
@@ -88,7 +97,7 @@ test path to about 1 %. Until then the row stands in the open items, and its lim
 and 2 are equal, the default among them, give the same circuit, so no row judged at the default code sees it,
 and every other code lands 4 units from its place. With the fault the tester lands on other codes at four
 corners, and the one-code correction cannot make up 4 units (trim bench, extracted core, patched copy,
-run `/work/runs/B/fault_trim_corners`):
+first test path):
 
 | corner | code, clean | code, fault | f0 at 27 °C, 1.8 V, fault | error | error at the corner |
 |---|---|---|---|---|---|
@@ -99,5 +108,6 @@ run `/work/runs/B/fault_trim_corners`):
 | fs_hot | 10 | 11 | 965.9 Hz | 3.41 % | 1.86 % |
 
 `trim_test` catches it at fast and fs_hot, so the fault's entry names that row. signoff's own run of that
-row on the patched copy fails (4.72 % at fast, run `/work/runs/B/fault_run`) and passes on the clean tree
-(run `/work/runs/B/clean_run`).
+row on the patched copy failed (4.72 % at fast) and passed on the clean tree. With the cascoded test path
+the patched copy reads the same at fast (4.72 %, code 10) and fs_hot (3.41 %, code 11) (trim bench,
+extracted core, patched copy).
