@@ -37,10 +37,14 @@ BLOCKS = """Spilda model, PTAT, bias and output blocks
 
 Vdd VDD 0 {{vdd}}
 XPTAT VDD 0 IP VR ptat
-XRES VR 0 0 TLOW THIGH TLOW TLOW THIGH ptat_resistor
-* the default trim code, 18
+XRES VR 0 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ptat_resistor
+* the default trim code, 18, through 1 kOhm as the fuses drive it
 Vtrim_high THIGH 0 {{vdd}}
-Vtrim_low TLOW 0 0
+Rtrim0 TRIM0 0 1k
+Rtrim1 TRIM1 THIGH 1k
+Rtrim2 TRIM2 0 1k
+Rtrim3 TRIM3 0 1k
+Rtrim4 TRIM4 THIGH 1k
 Vip IP IPB 0
 XBIAS VDD 0 IPB VCN VCP IB1 IB2 VREF ILOG ITM VBP IFOL VLP bias
 Vib1 IB1 0 {ib1}

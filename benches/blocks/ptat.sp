@@ -11,12 +11,18 @@ vrb rb 0 0
 vip ip nb 0
 
 * TRIM CODE
+* through 1 kOhm, as the fuses drive the pins
 .param trim_code = 18
-vt0 t0 0 {vdd*(trim_code - 2*floor(trim_code/2))}
-vt1 t1 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
-vt2 t2 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
-vt3 t3 0 {vdd*(floor(trim_code/8) - 2*floor(trim_code/16))}
-vt4 t4 0 {vdd*(floor(trim_code/16) - 2*floor(trim_code/32))}
+vt0 c0 0 {vdd*(trim_code - 2*floor(trim_code/2))}
+vt1 c1 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
+vt2 c2 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
+vt3 c3 0 {vdd*(floor(trim_code/8) - 2*floor(trim_code/16))}
+vt4 c4 0 {vdd*(floor(trim_code/16) - 2*floor(trim_code/32))}
+rt0 c0 t0 1k
+rt1 c1 t1 1k
+rt2 c2 t2 1k
+rt3 c3 t3 1k
+rt4 c4 t4 1k
 
 * NB load
 * The NB unit (W=4 L=25) is split into two L=12.5 halves, because the kit's models stop at L=20.
