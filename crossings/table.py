@@ -25,8 +25,13 @@ def margin_pct(f0):
 ROWS_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 
 
+# a command bench prints its figures in its command log, a deck's post script in its post log
+LOGS = {"trim": "command.log"}
+
+
 def figures(runs, corner, bench):
-    return read_figures(Path(runs) / bench / "spec" / bench / corner / "post.log", FIGURES[bench])
+    log = LOGS.get(bench, "post.log")
+    return read_figures(Path(runs) / bench / "spec" / bench / corner / log, FIGURES[bench])
 
 
 def rows(runs, benches):

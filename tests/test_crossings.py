@@ -21,7 +21,7 @@ def write_run(runs, point, f0, predicted=1000.0, ac_extra="", trimmed=(18, 1000.
                         ("trim", trim)):
         folder = runs / bench / "spec" / bench / corner
         folder.mkdir(parents=True)
-        (folder / "post.log").write_text(text)
+        (folder / table.LOGS.get(bench, "post.log")).write_text(text)
 
 
 # MARGIN
@@ -76,7 +76,7 @@ def test_largest_trimmed_errors_picked_in_either_order(tmp_path, order):
 
 def test_missing_trim_run_fails(tmp_path):
     write_run(tmp_path, POINTS[0], 1000.0)
-    (tmp_path / "trim" / "spec" / "trim" / table.name(*POINTS[0]) / "post.log").unlink()
+    (tmp_path / "trim" / "spec" / "trim" / table.name(*POINTS[0]) / "command.log").unlink()
     with pytest.raises(ValueError):
         table.trim_table(tmp_path, POINTS[:1])
 
