@@ -514,7 +514,7 @@ corner, extracted core), because the test mirror's gate stays biased from its ow
 TEST_EN switches only the drain. The supply current rises by the test current while it is enabled.
 
 Accuracy of the prediction (testmode bench, extracted core, no mismatch; the locked corners from the
-sign-off run, the grid from ``make crossings``):
+testmode runs of the note on the test path, the grid from ``make crossings``):
 
 .. list-table::
    :header-rows: 1
@@ -527,36 +527,33 @@ sign-off run, the grid from ``make crossings``):
    * - tt
      - tt, 1.8 V, 27 C
      - nominal
-     - 0.07
+     - 0.014
    * - slow
      - ss, 1.62 V, 0 C
      - high, high
-     - 2.73
+     - 0.48
    * - fast
      - ff, 1.98 V, 70 C
      - low, low
-     - 2.56
+     - 0.58
    * - sf_cold
      - sf, 1.62 V, 0 C
      - high, high
-     - 0.42
+     - 2.04
    * - fs_hot
      - fs, 1.98 V, 70 C
      - low, low
-     - 0.31
-   * - ss_1v62_0c_low, the grid's worst
-     - ss, 1.62 V, 0 C
+     - 2.84
+   * - ss_1v98_70c_low, the grid's worst
+     - ss, 1.98 V, 70 C
      - low, low
-     - 4.31
-   * - ff_1v98_70c_high
-     - ff, 1.98 V, 70 C
-     - high, high
-     - 4.28
+     - 3.09
 
-Over the 40 points of the grid the error lies between 0.15 % and 4.31 % (the note on the crossings). It
-is largest where the process and the passives pull f0 apart, ss with low R and C and ff with high R and
-C. The prediction was not run under mismatch, and the silicon terms under Limitations are not in these
-figures.
+Over the 40 points of the grid the error lies between 0.20 % and 3.09 % (the note on the crossings). At
+the test condition, 27 C and 1.8 V, it lies between -1.68 % and +1.81 % over the ten process and passive
+points (the note on the test path). What remains there is the state capacitance's own spread, which a DC
+reading cannot carry. The prediction was not run under mismatch on its own; the trim bench's samples
+below include it. The silicon terms under Limitations are not in these figures.
 
 
 f0 trim
@@ -642,7 +639,9 @@ condition, then the corner's own supply and temperature):
      - 1028.9
      - 2.89
 
-The project's rows ask for at most 3 % at the test condition and 5 % at the corner. GRID_TRIM_SENTENCE
+The project's rows ask for at most 3 % at the test condition and 5 % at the corner. Over the 40 points of the grid
+trimmed f0 lies within 2.45 % of 1 kHz at the test condition and within 4.06 % at each point's own
+supply and temperature (trim bench, extracted core, ``make crossings``, the note on the crossings).
 Under mismatch, trimmed f0 at the test condition has a sigma/mean of 0.0135 over 30 samples at tt,
 against a limit of 0.02 (trim bench, 30 seeded samples, extracted core), with a mean of 995.5 Hz. What
 remains is the core's own mismatch, which ITEST does not see, and the test path's, which the trim writes
@@ -840,10 +839,10 @@ Limitations
   only 4 mV between its corners. In silicon the two implants vary apart, and ±10 mV would move f0 by
   about ±5 %. No kit run varies it (the note on f0 at the corners). Because it moves I_O, the test
   current reads it.
-- The f0 margins are small. Over the 40 points of the corner grid f0 lies between 814.2 Hz (ss, 1.62 V,
-  0 C, high R and C) and 1180.5 Hz (fs, 1.98 V, 70 C, low R and C), 1.63 % inside the limit at worst (ac
-  bench, extracted core, ``make crossings``). A threshold gap about 3.1 mV away from the kit's uses that
-  up.
+- The f0 margins are small at the default code. Over the 40 points of the corner grid f0 lies between
+  814.7 Hz (ss, 1.62 V, 0 C, high R and C) and 1180.8 Hz (fs, 1.98 V, 70 C, low R and C), 1.60 % inside
+  the limit at worst (ac bench, extracted core, ``make crossings``). A threshold gap about 3.1 mV away
+  from the kit's uses that up. The threshold gap moves I_O, which ITEST reads, so the trim takes it out.
 - The trim removes the spread that ITEST sees, not the state capacitance's. The native gate's C-V,
   the kit's thick-oxide overlap corner and the MIM corner leave the prediction up to 1.8 % off at the test
   condition (the note on the test path), and silicon's gate-oxide spread of about ±3.4 % of f0 is not
@@ -865,7 +864,7 @@ Limitations
   channel start-up). The sign-off benches use a 100 us ramp.
 - The output compliance was not swept. Every bench loads the outputs with a pfet diode to VDD. ITEST was
   judged only with the pad at 0.9 V.
-- The supply-current limit applies at tt alone. Over the grid the highest figure is 278.1 nA at ff,
+- The supply-current limit applies at tt alone. Over the grid the highest figure is 277.6 nA at ff,
   1.98 V and 70 C with low R and C (idd bench, extracted core, ``make crossings``).
 - dr was not run over the grid, because it takes about 20 minutes a point. It is judged at the five
   locked corners.

@@ -84,9 +84,11 @@ check (`make matching`) passed on all three rows in that run.
 - Under mismatch the HP output at f0/10 reads -23.3 dB at worst over 30 samples (-32.3 dB nominal, ac
   bench, tt, extracted core, `make plots`). No row holds it.
 - Every bench but dr and model was also run over the grid of 40 corners that the specification's ranges
-  allow (process, supply, temperature and passives), after the last change to the core and the well
-  junctions, recorded in the [note on the crossings](doc/notes/crossings.md) (`make crossings`, outside
-  CI). f0 lies between 814.2 Hz and 1180.5 Hz there, 1.63 % inside its limit at worst.
+  allow (process, supply, temperature and passives), after the last change to the PTAT's resistor, the
+  bias and the test mirror, recorded in the [note on the crossings](doc/notes/crossings.md) (`make
+  crossings`, outside CI). Untrimmed f0 lies between 814.7 Hz and 1180.8 Hz there, 1.60 % inside its limit
+  at worst. Trimmed by the tester's procedure it lies within 2.45 % of 1 kHz at 27 C and 1.8 V and within
+  4.06 % at each point's own supply and temperature (trim bench, extracted core).
 - The model's f0 agrees with the transistors within 0.24 % at every corner. Its BP THD at m = 0.5 is
   0.21 % against the transistors' 0.35 % at tt, and both are mostly second harmonic. `model/sweep.csv`
   holds the sweep and `model/terms.csv` the model without each of its terms (`make sweep`, outside CI);

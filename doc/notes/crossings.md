@@ -88,33 +88,37 @@ Every row over the grid, as signoff judged it:
 | ptat_block | PTAT resistor R(temp_c)/R(25 C) against the kit's own coefficient at the simulator's temperature | at most 1 | 0.0023294 | % | ss_1v62_70c_high | 0.0011451 | 0.0023294 | met on the schematic |
 <!-- end of grid table -->
 
-The tables above were made by `make crossings` after the last change to the core (fill blocks, the VSS
-track between the states, pins at the edge) and to the well junctions, which now follow the corner (the
-notes on the core's protection and on the well junctions). The idd bench was then run over the grid once
-more with its new time steps (the note on the idd bench's slow transient), and the table was written from
-that run. Every bench ran at every point except dr, which takes about 20 minutes a point on one core and is
-judged at the five locked corners only (the sign-off run), and the model bench, which is not in the grid.
+The tables above were made by `make crossings` after the last change to the PTAT's resistor (its own cell
+with the trim), the bias (the cascoded private copy) and the test mirror (four diode units, 200 output
+units), with the trim bench in the grid. Every bench ran at every point except dr, which takes about 20
+minutes a point on one core and is judged at the five locked corners only (the sign-off run), and the
+model bench, which is not in the grid.
 
-- f0 lies inside its limit at all 40 points, between 814.2 Hz (ss, 1.62 V, 0 C, high) and 1180.5 Hz (fs,
-  1.98 V, 70 C, low), so the least margin is 1.63 % against the 1 % aimed for (1.69 % before the core's
-  protection and the corner-following junctions). Both extremes are locked
-  corners (slow and fs_hot).
-- The passive corner and the temperature set the order of the points. Process moves f0 by 1 % to 2 % at
-  equal supply, temperature and passives, and the supply by 1.2 % to 1.5 %.
+- Untrimmed, at the default code, f0 lies inside its limit at all 40 points, between 814.7 Hz (ss, 1.62 V,
+  0 C, high) and 1180.8 Hz (fs, 1.98 V, 70 C, low), so the least margin is 1.60 % against the 1 % aimed
+  for (1.63 % before the resistor cell and the test path). Both extremes are locked corners (slow and
+  fs_hot).
+- Trimmed by the tester's procedure, f0 at the test condition (27 C, 1.8 V, each point's process and
+  passives) lies within 2.45 % of 1 kHz at every point, the worst at ss with low passives, against the 3 %
+  of trim_test. At each point's own supply and temperature it lies within 4.06 % (ss, 1.98 V, 70 C, high),
+  against the 5 % of trim_corner. The codes run from 9 to 28. At ss with low passives the second reading moved the code from 11 to
+  12, and no other point needed the correction. The test condition's error is the prediction's own there (the note on the test path), and
+  the drift to 1.98 V and 70 C adds in the same direction at ss.
+- The passive corner and the temperature set the order of the untrimmed points. Process moves f0 by 1 %
+  to 2 % at equal supply, temperature and passives, and the supply by 1.2 % to 1.5 %.
 - Q stays between 2.034 and 2.096 and the BP peak between 0.15 dB and 0.38 dB. The worst loop margin is
   63.9 deg (fs, 1.62 V, 70 C, low).
-- The test prediction (with C = 23.1 pF and n = 1.394 fitted at tt) misses f0 by 4.37 % at worst, at ss,
-  1.62 V, 0 C with low passives, inside its 10 %.
-- Every other row is met at every point where it was measured. The supply current reaches 278.1 nA at ff,
+- The test prediction (with C = 23.1 pF and n = 1.385 fitted at tt) misses f0 by 3.09 % at worst, at ss,
+  1.98 V, 70 C with low passives, inside its 10 % (4.37 % before the cascoded test path).
+- Every other row is met at every point where it was measured. The supply current reaches 277.6 nA at ff,
   1.98 V, 70 C with low passives, under the 300 nA that the specification sets at tt. The supply
-  rejection reads +3.88 dB and the supply step 2.54 % at worst, both at sf, 1.62 V, 0 C with low
-  passives, inside the project's 5 dB and 3 %.
-- The function bench first stalled at sf, 1.98 V, 70 C with low passives. Its transient from the supply
-  ramp was still running after 24 minutes, where the other 39 points took 1.5 to 3 minutes, and the run
-  was ended there. A copy of the same deck reached 150 us in 25 s, but copies run to 50 us and to 1 ms did
-  not finish within several minutes, which pointed to the simulator's time steps early in the ramp. With
-  the startup bench's step limit of 10 us in place of 5 us the copy finished in 52 s, so the function bench
-  now takes 10 us, and its 40 points were run again (the function rows above). Its BP gain lies between
-  -2.11 dB (ss, 1.62 V, 0 C, high) and -0.66 dB (ss, 1.62 V, 0 C, low), inside the -6 dB to 3 dB of the
-  function row. The function_tt row, which the specification sets at tt alone, reads as missed at two
-  points because a grid run judges every row at every point.
+  rejection reads +3.87 dB and the supply step 2.53 % at worst, both at sf, 1.62 V, 0 C with low
+  passives, inside the project's 5 dB and 3 %. The states settle within 2.81 ms (sf, 1.62 V, 0 C, high).
+- The function bench's BP gain lies between -2.10 dB (ss, 1.62 V, 0 C, high) and -0.66 dB (ss, 1.62 V,
+  0 C, low), inside the -6 dB to 3 dB of the function row. The function_tt row, which the specification
+  sets at tt alone, reads as missed at two points because a grid run judges every row at every point, and
+  `make crossings` lists the function bench as missed for that reason.
+- The function bench once stalled at sf, 1.98 V, 70 C with low passives, in an earlier grid run. Its
+  transient from the supply ramp was still running after 24 minutes, where the other 39 points took 1.5
+  to 3 minutes, and that run was ended there. With the startup bench's step limit of 10 us in place of
+  5 us a copy of the deck finished in 52 s, so the function bench now takes 10 us.
