@@ -164,7 +164,9 @@ Electrical characteristics
 --------------------------
 
 The figures come from the sign-off runs of the channel and of the drawn core in the `.ci/run` of commit
-0f9c64b on a clean clone. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C), fast
+0f9c64b on a clean clone, except f0, its mismatch and the f0 prediction, which come from the `.ci/run` of commit 7fb3c5d,
+after the trim and the cascoded test path. The README's results table holds every row from that later
+run. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C), fast
 (ff, 1.98 V, 70 C, low R and C), sf_cold (sf, 1.62 V, 0 C, high R and C) and fs_hot (fs, 1.98 V, 70 C, low
 R and C), each with the PTAT resistor's coefficient applied at the corner's temperature. Minimum and
 maximum are taken over the five corners, with the corners that give them in parentheses, and typical is
@@ -188,9 +190,9 @@ Filter
      - Run
    * - f0 (Hz)
      - BP peak
-     - 814.2 (slow)
-     - 968.7
-     - 1180.5 (fs_hot)
+     - 814.7 (slow)
+     - 969.2
+     - 1180.8 (fs_hot)
      - 800 to 1200
      - ac, extracted core
    * - Q
@@ -203,7 +205,7 @@ Filter
    * - f0 mismatch, sigma/mean
      - 30 samples at tt
      -
-     - 0.0151
+     - 0.0147
      -
      - at most 0.05
      - ac, tt, extracted core
@@ -330,16 +332,16 @@ Test current
      - Run
    * - f0 prediction error (%)
      - I_TEST at 0.9 V with nominal C and n, against the measured f0
-     - 0.007 (tt)
-     - 0.007
-     - 2.79 (slow)
+     - 0.014 (tt)
+     - 0.014
+     - 2.84 (fs_hot)
      - at most 10
      - testmode, extracted core
    * - f0 prediction error, core configuration (%)
      - as above, judged with the drawn core's DRC and LVS
-     - 0.007 (tt)
-     - 0.007
-     - 2.79 (slow)
+     - 0.014 (tt)
+     - 0.014
+     - 2.84 (fs_hot)
      - at most 10
      - testmode, extracted core
    * - f0 shift with TEST_EN high (%)
