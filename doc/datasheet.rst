@@ -164,7 +164,7 @@ Electrical characteristics
 --------------------------
 
 The figures come from the sign-off runs of the channel and of the drawn core in the `.ci/run` of commit
-0f9c64b on a clean clone, except f0, its mismatch and the f0 prediction, which come from the `.ci/run` of commit 7fb3c5d,
+0f9c64b on a clean clone, except f0, its mismatch and the f0 prediction, which come from the channel's sign-off run in the `.ci/run` of commit 78c69d0,
 after the trim and the cascoded test path. The README's results table holds every row from that later
 run. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C), fast
 (ff, 1.98 V, 70 C, low R and C), sf_cold (sf, 1.62 V, 0 C, high R and C) and fs_hot (fs, 1.98 V, 70 C, low
