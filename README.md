@@ -76,8 +76,10 @@ The rows from startup_states down are the project's own. The figures come from t
 run in the `.ci/run` of commit 78c69d0 on a clean clone, the first after the trim and the cascoded test
 path, except the two dr rows, which come from the `.ci/run` of commit 0f9c64b. That run of 78c69d0 ended
 SIGNOFF FAIL because all five dr runs passed signoff's 30-minute limit while `make crossings` took the
-same 8 cores; every other row was met. A second `.ci/run`, of commit 7fb3c5d on a clean clone with the
-machine to itself, had not finished when these figures were written. The drawn core has zero DRC errors in
+same 8 cores; every other row was met. A second `.ci/run`, of commit 7fb3c5d on a clean clone, took 2409 s
+and also ended SIGNOFF FAIL: two of the five dr runs passed the 30-minute limit, the first 20 minutes of it
+beside the stopped grid run, and every other row and all four faults passed. The dr transients now carry
+the test mirror's 204 unit instances, which is the likely cause of their longer runs; it was not measured. The drawn core has zero DRC errors in
 the kit's KLayout deck and in Magic's full rules, and its LVS matches (`signoff run signoff/core.toml`, in
 the `.ci/run` of commit 0f9c64b, 851 s on 8 cores in all). The matching check (`make matching`) passed on
 all three rows in that run.
