@@ -37,8 +37,7 @@ alterparam vdd = {test_vdd}
 alterparam temp_c = {test_temp}
 alterparam trim_code = {default_code}
 {settle_first}
-let itest_first = -i(vpad)
-let f0_pred_first = itest_first/({ratio}*2*pi*{capacitance}*{slope}*{thermal_voltage})
+{predict_first}
 {choice}
 print itest_first >> readings.txt
 print f0_pred_first >> readings.txt
@@ -48,8 +47,7 @@ set code_first = "$&code_first"
 * CHOSEN CODE AND SECOND READING
 alterparam trim_code = $code_first
 {settle_second}
-let itest_second = -i(vpad)
-let f0_pred_second = itest_second/({ratio}*2*pi*{capacitance}*{slope}*{thermal_voltage})
+{predict_second}
 {correction}
 print itest_second >> readings.txt
 print f0_pred_second >> readings.txt
@@ -72,6 +70,10 @@ wrdata ac_corner.txt i(v.xh.vbp)
 .endc
 .end
 """
+
+# the reading and the tester's prediction from it
+PREDICT = """let itest_{phase} = -i(vpad)
+let f0_pred_{phase} = itest_{phase}/({ratio}*2*pi*{capacitance}*{slope}*{thermal_voltage})"""
 
 # reset, the source's return at the input node's voltage, the operating point and the condition it ran at
 SETTLE = """reset
@@ -99,8 +101,11 @@ if not header or not netlist:
 conditions = {phase: (vdd, temp) if phase == "corner" else (trim.TEST_VDD, trim.TEST_TEMP) for phase in trim.PHASES}
 deck = DECK.format(
     header=header, netlist=netlist, vdd=vdd, temp_c=temp, test_vdd=trim.TEST_VDD, test_temp=trim.TEST_TEMP,
-    default_code=trim.DEFAULT_CODE, ratio=prediction.RATIO, capacitance=f"{prediction.CAPACITANCE:.15g}",
-    slope=f"{prediction.SLOPE:.15g}", thermal_voltage=f"{thermal_voltage(trim.TEST_TEMP):.15g}",
+    default_code=trim.DEFAULT_CODE,
+    **{f"predict_{phase}": PREDICT.format(
+        phase=phase, ratio=prediction.RATIO, capacitance=f"{prediction.CAPACITANCE:.15g}",
+        slope=f"{prediction.SLOPE:.15g}", thermal_voltage=f"{thermal_voltage(trim.TEST_TEMP):.15g}")
+       for phase in ("first", "second")},
     choice=trim.control(trim.CHOICE), correction=trim.control(trim.CORRECTION),
     **{f"settle_{phase}": SETTLE.format(phase=phase, temp=conditions[phase][1]) for phase in trim.PHASES})
 bench.run_deck(folder, "trim", deck)
