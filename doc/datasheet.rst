@@ -644,8 +644,8 @@ condition, then the corner's own supply and temperature):
 The project's rows ask for at most 3 % at the test condition and 5 % at the corner. Over the 40 points of the grid
 trimmed f0 lies within 2.45 % of 1 kHz at the test condition and within 4.06 % at each point's own
 supply and temperature (trim bench, extracted core, ``make crossings``, the note on the crossings).
-Under mismatch, trimmed f0 at the test condition has a sigma/mean of 0.0135 over 30 samples at tt,
-against a limit of 0.02 (trim bench, 30 seeded samples, extracted core), with a mean of 995.5 Hz. What
+Under mismatch, trimmed f0 at the test condition has a sigma/mean of 0.0155 over 30 samples at tt,
+against a limit of 0.02 (trim bench, 30 seeded samples, extracted core), with a mean of 996.7 Hz. What
 remains is the core's own mismatch, which ITEST does not see, and the test path's, which the trim writes
 into f0. The prediction's remaining error at the test condition, up to 1.8 % over the ten process and
 passive points, is a term of the state capacitance that a DC reading cannot carry (the note on the test
@@ -849,8 +849,8 @@ Limitations
   the kit's thick-oxide overlap corner and the MIM corner leave the prediction up to 1.8 % off at the test
   condition (the note on the test path), and silicon's gate-oxide spread of about ±3.4 % of f0 is not
   in any kit run and not seen by ITEST either.
-- Under mismatch 6 of 30 trimmed samples lie more than 2 % from 1 kHz at the test condition, and one lies
-  3.12 % from it (trim bench, 30 seeded samples at tt, extracted core). The row on the trimmed test
+- Under mismatch 7 of 30 trimmed samples lie more than 2 % from 1 kHz at the test condition, and two lie
+  more than 3 % from it, the worst 3.33 % (trim bench, 30 seeded samples at tt, extracted core). The row on the trimmed test
   error is judged at the corners without mismatch; the samples are judged by their spread.
 - The grid is run without mismatch.
 - Mismatch was run only at tt. Under mismatch the HP output at f0/10 reads -23.3 dB at worst over 30

@@ -111,7 +111,7 @@ Every row over the grid, as signoff judged it:
 | ac | BP centre frequency, 1.0 kHz +-20% | at least 800, at most 1200 | 814.72 | Hz | ss_1v62_0c_high | 814.72 | 1180.8 | met on the schematic |
 | ac | BP quality factor, 2.0 +-20% | at least 1.6, at most 2.4 | 2.0958 |  | fs_1v98_0c_low | 2.034 | 2.0958 | met on the schematic |
 | ac | BP peak gain, 0 +-1.5 dB | at least -1.5, at most 1.5 | 0.37721 | dB | fs_1v98_0c_low | 0.14684 | 0.37721 | met on the schematic (stretch) |
-| ac | DC drawn by the bench source from the input node, share of I_O (the log device carries I_O) | at most 1 | 9.6222e-06 | % | ss_1v62_0c_high | 1.8325e-08 | 9.6222e-06 | met on the schematic |
+| ac | DC drawn by the bench source from the input node, share of I_O (the log device carries I_O) | at most 1 | 9.617e-06 | % | ss_1v62_0c_high | 1.8531e-08 | 9.617e-06 | met on the schematic |
 | ac | LP and HP levels and phases below, at and above f0 that miss their shape (count) | at most 0 | 0 |  | tt_1v62_0c_low | 0 | 0 | met on the schematic |
 | ac | LP gain at f0/10 | at least -1.5, at most 1.5 | -0.24565 | dB | sf_1v62_70c_low | -0.24565 | -0.15253 | met on the schematic |
 | ac | HP gain at 10 f0 | at least -1.5, at most 1.5 | 1.4133 | dB | sf_1v62_0c_low | 0.76805 | 1.4133 | met on the schematic |
@@ -121,30 +121,39 @@ Every row over the grid, as signoff judged it:
 | thd | THD at the BP output, modulation index 0.5 at f0 | at most 1 | 0.44126 | % | fs_1v98_70c_high | 0.30105 | 0.44126 | met on the schematic |
 | thd | least output current over its DC part, any output, at modulation index 0.5 and f0 | at least 0.2 | 0.46473 |  | ss_1v62_0c_low | 0.46473 | 0.49727 | met on the schematic |
 | testmode | f0 predicted from the test current with nominal C and n, error against the measured f0 (magnitude) | at most 10 | 3.0889 | % | ss_1v98_70c_low | 0.19642 | 3.0889 | met on the schematic |
-| testmode | f0 shift when TEST_EN is asserted (magnitude) | at most 0.5 | 0.00021837 | % | sf_1v62_70c_high | 5.2162e-05 | 0.00021837 | met on the schematic |
+| testmode | f0 shift when TEST_EN is asserted (magnitude) | at most 0.5 | 0.00021709 | % | sf_1v62_70c_high | 5.0687e-05 | 0.00021709 | met on the schematic |
 | idd | supply current, test mode off, input signal excluded | at most 300 | 277.62 | nA | ff_1v98_70c_low | 154.1 | 277.62 | met on the schematic |
-| startup | PTAT bias start-up time after a supply ramp | at most 5 | 0.34528 | ms | ss_1v62_70c_high | 0.24912 | 0.34528 | met on the schematic |
-| startup | both states within 5 mV of their final value after the supply ramp ends, at every corner | at most 5 | 2.8127 | ms | sf_1v62_0c_high | 0.86337 | 2.8127 | met on the schematic |
+| startup | PTAT bias start-up time after a supply ramp | at most 5 | 0.35116 | ms | ss_1v62_70c_high | 0.25571 | 0.35116 | met on the schematic |
+| startup | both states within 5 mV of their final value after the supply ramp ends, at every corner | at most 5 | 2.8125 | ms | sf_1v62_0c_high | 0.8538 | 2.8125 | met on the schematic |
 | loop | phase margin of the worst local feedback loop (source-node followers, input compressor) | at least 45 | 63.876 | deg | fs_1v62_70c_low | 63.876 | 70.08 | met on the schematic |
-| function | whole channel from a supply ramp, 1 kHz tone at modulation index 0.25, BP output gain | at least -2, at most 2 | -2.1007 | dB | ss_1v62_0c_high | -2.1007 | -0.66355 | missed on the schematic |
-| function | whole channel from a supply ramp, 1 kHz tone at modulation index 0.25, BP output gain | at least -6, at most 3 | -0.66355 | dB | ss_1v62_0c_low | -2.1007 | -0.66355 | met on the schematic |
+| function | whole channel from a supply ramp, 1 kHz tone at modulation index 0.25, BP output gain | at least -2, at most 2 | -2.1007 | dB | ss_1v62_0c_high | -2.1007 | -0.66356 | missed on the schematic |
+| function | whole channel from a supply ramp, 1 kHz tone at modulation index 0.25, BP output gain | at least -6, at most 3 | -0.66356 | dB | ss_1v62_0c_low | -2.1007 | -0.66356 | met on the schematic |
 | supply | BP output's response to a supply tone at f0, referred to the input through the BP gain, in dB against I_O per volt (the input modulation index that a 1 V tone equals) | at most 5 | 3.87 | dB | sf_1v62_0c_low | -7.7047 | 3.87 | met on the schematic |
 | supply | peak change of the BP output current after a 50 mV supply step with a 10 us edge, share of its DC part | at most 3 | 2.5342 | % | sf_1v62_0c_low | 0.76815 | 2.5342 | met on the schematic |
-| trim | f0 after the tester's trim at 27 C and 1.8 V, error against 1 kHz (magnitude) | at most 3 | 2.449 | % | ss_1v62_0c_low | 0.024533 | 2.449 | met on the schematic |
-| trim | f0 of the trimmed part at the corner's own supply and temperature, error against 1 kHz (magnitude) | at most 5 | 4.0616 | % | ss_1v98_70c_high | 0.0023154 | 4.0616 | met on the schematic |
+| trim | f0 after the tester's trim at 27 C and 1.8 V, error against 1 kHz (magnitude) | at most 3 | 2.449 | % | ss_1v62_0c_low | 0.024534 | 2.449 | met on the schematic |
+| trim | f0 of the trimmed part at the corner's own supply and temperature, error against 1 kHz (magnitude) | at most 5 | 4.0616 | % | ss_1v98_70c_high | 0.0023159 | 4.0616 | met on the schematic |
+| core_block | no row judges this bench | | | | | | | |
+| log_in_block | no row judges this bench | | | | | | | |
+| ptat_block | PTAT resistor R(temp_c)/R(25 C) against the kit's own coefficient at the simulator's temperature | at most 1 | 0.025651 | % | ss_1v62_70c_high | 0.0068475 | 0.025651 | met on the schematic |
 <!-- end of grid table -->
 
 The tables above were made by `make crossings` after the last change to the PTAT's resistor (its own cell
-with the trim), the bias (the cascoded private copy) and the test mirror (four diode units, 200 output
-units), with the trim bench in the grid. Every channel bench ran at every point except dr, which takes
-about 20 minutes a point on one core and is judged at the five locked corners only (the sign-off run),
-and the model bench, which is not in the grid. The block benches did not finish in this run: core_block
-was stopped with 30 of its 40 points done, so that the sign-off run could finish on the same cores, and
-log_in_block and ptat_block were not started. The tables were written by `crossings/table.py` from the nine
-channel benches that finished. So the resistor coefficient row has no grid figures after the resistor
-cell was made. The ptat block bench ran at the five locked corners and at the codes' ends after it (the
-note on the trim code's ends), and in the sign-off run.
+with the trim), the bias (the cascoded private copy) and the test mirror (four diode units, an output of
+200 units netlisted as one instance with mult = 200), with the trim bench in the grid. Every channel
+bench ran at every point except dr, which takes about 20 minutes a point on one core and is judged at
+the five locked corners only (the sign-off run), and the model bench, which is not in the grid. The three
+block benches ran at all 40 points too. The whole run took 79 minutes with 7 runs at a time on 8 cores.
+The grid and trim tables read as in the run before the output was netlisted as one instance, to the
+digits printed. Of the rows, the input's DC draw, the test-enable shift and the start-up times moved,
+each by under 3 % of its own value.
 
+- The PTAT resistor's coefficient (resistor_coefficient, ptat block bench) is met at every point, 0.026 %
+  at worst (ss, 1.62 V, 70 C, high) against 1 %, with the resistor cell in place.
+- Block figures over the grid (core block bench on the extracted core, log and PTAT block benches on
+  their schematics; no row judges these figures):
+  C1 22.22 pF to 23.51 pF and C2 22.54 pF to 23.84 pF; source nodes 57 mV to 80 mV; inversion
+  coefficient at most 0.0013 for the grounded units and 0.00017 for the E cells; C_in/C 0.0144 to 0.0145;
+  I_P 3.88 nA to 6.95 nA; the PTAT started within 0.79 ms.
 - Untrimmed, at the default code, f0 lies inside its limit at all 40 points, between 814.7 Hz (ss, 1.62 V,
   0 C, high) and 1180.8 Hz (fs, 1.98 V, 70 C, low), so the least margin is 1.60 % against the 1 % aimed
   for (1.63 % before the resistor cell and the test path). Both extremes are locked corners (slow and

@@ -10,7 +10,9 @@ goes straight into trimmed f0, and the test path has to follow I_O as closely as
   (XCB1, XCB2, XCREF). Its drain now sits at the PB master's drain, 0.3 mV from the f0 copies' at ss,
   1.62 V and 0 C.
 - The test diode is four TUs (W = 8, L = 4, 128 um2 together) at I_O/2 each, and the output is 200 TUs
-  at the same density, so the ratio stays 50 and ITEST = 100 I_O. Each unit is its own instance.
+  at the same density, so the ratio stays 50 and ITEST = 100 I_O. Each diode unit is its own
+  instance. The output is one instance with m = 200 and mult = 200 (its 50 cascodes likewise with
+  mult = 50); see the netlisting of the output below.
 - The diode's drain sits under a replica cascode, and the diode's gate is taken above it (ITM). The
   replica and the 50 output cascodes carry 2 I_O each from VCN, so the diode's drain matches the
   output's. ITM is then one V_GS above VSS instead of two, which gives the private copy's cascode room
@@ -28,6 +30,27 @@ Node voltages at 1.62 V, 0 C and high passives (testmode bench, extracted core, 
 | room for the private copy's cascode | 0.32 V | 0.34 V |
 | diode's drain (DR) | 0.268 V | 0.230 V |
 | output's drain (OD) | 0.271 V | 0.233 V |
+
+## Netlisting of the output
+
+The output was first netlisted as 200 instances, and the dr bench's transients then took 1751 s at fast
+(dr bench, fast, extracted core, one ngspice thread, beside one other such run on an otherwise idle
+8-core machine), within a minute of signoff's 30-minute limit for a run. The kit divides each instance's
+mismatch by sqrt(l w mult), so one instance with m = 200 and mult = 200 draws the spread of 200
+independent units' sum; m alone would give the sum a single unit's spread. The same dr run, beside the
+first, then took 1246 s with the same figures (46.808 dB, THD 1.0114 % at index 0.808).
+
+A plain ngspice deck (kit's tt_mm, one W = 8, L = 4 nfet at V_GS = 0.6 V, V_DS = 0.9 V, 60 seeds,
+a one-off run outside the repository) gave the drain current of 200 separate units a mean of 309.945 uA
+and a sigma of 0.465 uA, and one instance with m = 200, mult = 200 a mean of 309.909 uA and a sigma
+of 0.483 uA. With 60 seeds a sigma is known to about 9 %, so the two agree.
+
+Because the seeded draws now fall on other devices, the trim bench's 30 samples are a new draw:
+sigma/mean 0.0155 against 0.0135 before (the note on the trim).
+
+The output stage (exp_out) and the log input (log_in) still netlist their copies of 2 and 4 units with m
+alone, so each such copy draws one unit's mismatch, sqrt(m) times that of the units drawn. Their share
+of the mismatch rows is overstated by that much. It was left as it is, on the safe side of those rows.
 
 ## Prediction at the test condition
 

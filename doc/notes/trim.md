@@ -74,17 +74,19 @@ The whole grid, untrimmed and trimmed, is in the note on the crossings.
 
 ## Mismatch
 
-Over 30 samples at tt (trim bench, extracted core, 30 seeded samples) f0_test has a mean of 995.5 Hz and
-a sigma/mean of 0.0135, inside the 0.02 of `trim_spread`. It runs from 968.8 Hz to 1021.1 Hz, the codes
-from 18 to 21, and two samples took the correction. Six samples lie more than 2 % from 1 kHz at the test
-condition and one more than 3 % (3.12 %). `trim_test` judges the part without mismatch, so it does not see
-that sample. What the trim cannot remove is the core's own mismatch (E cells, mirrors, C), which ITEST
-does not see, and the test path's own, which it writes into f0.
+Over 30 samples at tt (trim bench, extracted core, 30 seeded samples) f0_test has a mean of 996.7 Hz and
+a sigma/mean of 0.0155, inside the 0.02 of `trim_spread`. It runs from 966.7 Hz to 1030.7 Hz, the codes
+from 18 to 21, and one sample took the correction. Seven samples lie more than 2 % from 1 kHz at the test
+condition and two more than 3 % (the worst 3.33 %). `trim_test` judges the part without mismatch, so it
+does not see those samples. What the trim cannot remove is the core's own mismatch (E cells, mirrors, C),
+which ITEST does not see, and the test path's own, which it writes into f0.
 
 With the first test path (one diode of 32 um2, an output of 50 units) the same bench gave a sigma/mean
 of 0.0250 and 9 of 30 samples beyond 3 %, the worst 5.58 %, which missed the row. The test path's
 mismatch was written into f0 (the design review, finding R24). The diode of four units and the output of
-200 units brought it to 0.0135.
+200 units brought it to 0.0135, with the output netlisted as 200 instances. Netlisted as one instance
+with mult = 200 (the note on the test path), the seeded draws fall on other devices and the same bench
+gives the 0.0155 above (run with `signoff sim`, the tool's own seeds).
 
 ## Supply current of a trimmed part
 
