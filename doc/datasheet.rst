@@ -164,9 +164,8 @@ Electrical characteristics
 --------------------------
 
 The figures come from the sign-off runs of the channel and of the drawn core in the `.ci/run` of commit
-0f9c64b on a clean clone, except f0, its mismatch and the f0 prediction, which come from the channel's sign-off run in the `.ci/run` of commit 78c69d0,
-after the trim and the cascoded test path. The README's results table holds every row from that later
-run. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C), fast
+0dba7fe on a clean clone, after the trim and the cascoded test path, except the model's THD, which comes
+from ``make sweep``. The README's results table holds every row from the same run. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C), fast
 (ff, 1.98 V, 70 C, low R and C), sf_cold (sf, 1.62 V, 0 C, high R and C) and fs_hot (fs, 1.98 V, 70 C, low
 R and C), each with the PTAT resistor's coefficient applied at the corner's temperature. Minimum and
 maximum are taken over the five corners, with the corners that give them in parentheses, and typical is
@@ -205,7 +204,7 @@ Filter
    * - f0 mismatch, sigma/mean
      - 30 samples at tt
      -
-     - 0.0147
+     - 0.0139
      -
      - at most 0.05
      - ac, tt, extracted core
@@ -225,8 +224,8 @@ Filter
      - ac, extracted core
    * - HP gain (dB)
      - at 10 f0
-     - 0.96 (slow)
-     - 1.10
+     - 0.95 (slow)
+     - 1.09
      - 1.25 (fast)
      - -1.5 to 1.5 (project)
      - ac, extracted core
@@ -239,9 +238,9 @@ Filter
      - ac, extracted core
    * - LP rejection (dB)
      - at 10 f0
-     - -41.2 (slow)
-     - -40.9
-     - -40.7 (fast)
+     - -40.8 (slow)
+     - -40.6
+     - -40.4 (fast)
      - at most -26 (project)
      - ac, extracted core
    * - HP DC part over I_O
@@ -290,8 +289,8 @@ Linearity and noise
    * - Clip margin
      - least output current over its DC part, any output, m = 0.5 at f0
      - 0.47 (slow)
-     - 0.49
-     - 0.49 (tt, fast, fs_hot)
+     - 0.48
+     - 0.49 (fast, fs_hot)
      - at least 0.2 (project)
      - thd, extracted core
    * - Dynamic range (dB), estimate
@@ -375,23 +374,23 @@ Supply, start-up and stability
      - idd, tt, extracted core
    * - PTAT start-up (ms)
      - after a 100 us supply ramp
-     - 0.27 (fast, fs_hot)
+     - 0.26 (fast)
      - 0.29
-     - 0.33 (slow, sf_cold)
+     - 0.34 (slow)
      - at most 5
      - startup, extracted core
    * - States settled (ms)
      - both states within 5 mV of their final value, after the ramp
-     - 0.94 (fast)
-     - 1.14
-     - 2.78 (slow, sf_cold)
+     - 0.89 (fast)
+     - 1.71
+     - 2.81 (sf_cold)
      - at most 5 (project)
      - startup, extracted core
    * - States settled, mismatch (ms)
      - as above, worst of 30 samples at tt
      -
      -
-     - 1.70
+     - 1.78
      - at most 5, every sample (project)
      - startup, tt, extracted core
    * - Phase margin (deg)
@@ -404,36 +403,36 @@ Supply, start-up and stability
    * - Function, tt (dB)
      - BP gain, 1 kHz tone of 1.2 nA peak after a supply ramp
      -
-     - 0.18
+     - 0.19
      -
      - -2 to 2
      - function, tt, extracted core
    * - Function (dB)
      - as above
-     - -2.11 (slow)
-     - 0.18
-     - 0.18 (tt)
+     - -2.10 (slow)
+     - 0.19
+     - 0.19 (tt)
      - -6 to 3
      - function, extracted core
    * - Supply rejection (dB re I_O/V)
      - BP output's response to a supply tone at f0, referred to the input through the BP gain
-     - -7.35 (fast)
-     - -5.92
-     - +2.26 (sf_cold)
+     - -7.43 (fast)
+     - -6.01
+     - +2.24 (sf_cold)
      - at most 5 (project)
      - supply, extracted core
    * - Supply step (%)
      - peak change of the BP output after a 50 mV, 10 us supply step, share of its DC part
      - 0.79 (fast)
-     - 1.06
+     - 1.01
      - 1.83 (sf_cold)
      - at most 3 (project)
      - supply, extracted core
    * - Resistor coefficient error (%)
      - R(temp_c)/R(25 C) against the kit's coefficient
-     - 0.0001 (tt)
-     - 0.0001
-     - 0.0021 (fast, fs_hot)
+     - 0.0019 (tt)
+     - 0.0019
+     - 0.0223 (fs_hot)
      - at most 1 (project)
      - ptat_block, schematic
 
@@ -460,21 +459,21 @@ Model
      - model, model against extracted core
    * - Model f0 (Hz)
      - the model's own BP peak
-     - 812 (slow)
+     - 813 (slow)
      - 967
      - 1178 (fs_hot)
      - 800 to 1200 (project)
      - model, model
    * - Model Q
      - as above
-     - 2.067 (fast)
+     - 2.066 (fast)
      - 2.074
      - 2.081 (slow, fs_hot)
      - none
      - model, model
 
-The followers' loops set the phase-margin row. The input loop reads 80.0 deg at tt, 81.5 deg at slow,
-78.0 deg at fast, 79.5 deg at sf_cold and 80.0 deg at fs_hot (loop bench, extracted core, the note on
+The followers' loops set the phase-margin row. The input loop reads 79.9 deg at tt, 81.4 deg at slow,
+77.9 deg at fast, 79.4 deg at sf_cold and 80.0 deg at fs_hot (loop bench, extracted core, the note on
 the input loop read through a right-half-plane pair). The function bench plays a fixed 1 kHz tone, so
 its BP gain falls at the other corners, where f0 moves away from 1 kHz.
 
@@ -688,7 +687,9 @@ Curves
 The figures below are generated by ``doc/figures/plots.py`` from the output files of their own runs.
 Except for the supply rejection, the curves and the figures beside them were made before the core's fill
 blocks, VSS track and pins and the corner-following well junctions, which moved f0 by under 0.1 % at the
-five corners; ``make plots`` was not run again after those changes.
+five corners. All of them, the supply rejection too, were made before the PTAT's resistor cell with the
+trim and the cascoded test path, which moved f0 at tt from 968.7 Hz to 969.2 Hz and drew new mismatch
+samples. ``make plots`` was not run again after those changes.
 ``make plots`` repeats those runs (the ac bench at the three corners, over 30 samples and at eight
 temperatures, and the startup and supply benches at the three corners) and reads the sweep's committed
 CSV. The

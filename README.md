@@ -40,7 +40,7 @@ the Verilog-A model with the channel on the same AC sweep.
 |---|---|---|---|---|---|---|---|---|
 | f0 | 800 to 1200 Hz | 969.2 | 814.7 | 1179.9 | 817.1 | 1180.8 | ac | met |
 | q | 1.6 to 2.4 | 2.066 | 2.072 | 2.059 | 2.063 | 2.072 | ac | met |
-| f0_mismatch | sigma/mean at most 0.05 | 0.0147 |  |  |  |  | ac, 30 samples | met |
+| f0_mismatch | sigma/mean at most 0.05 | 0.0139 |  |  |  |  | ac, 30 samples | met |
 | bp_gain (stretch) | -1.5 to 1.5 dB | 0.27 | 0.31 | 0.23 | 0.25 | 0.31 | ac | met |
 | thd | at most 1 % | 0.36 | 0.40 | 0.34 | 0.35 | 0.42 | thd | met |
 | dr (estimate) | at least 40 dB | 45.9 | 45.3 | 46.8 | 45.6 | 46.6 | dr | met |
@@ -48,13 +48,13 @@ the Verilog-A model with the channel on the same AC sweep.
 | f0_prediction | at most 10 % | 0.014 | 0.48 | 0.58 | 2.04 | 2.84 | testmode | met |
 | f0_prediction (core configuration) | at most 10 % | 0.014 | 0.48 | 0.58 | 2.04 | 2.84 | testmode | met |
 | idd | at most 300 nA | 201 |  |  |  |  | idd | met |
-| startup | at most 5 ms | 0.30 | 0.33 | 0.27 | 0.33 | 0.27 | startup | met |
+| startup | at most 5 ms | 0.29 | 0.34 | 0.26 | 0.33 | 0.27 | startup | met |
 | loop_stability | at least 45 deg | 67.2 | 68.8 | 65.3 | 69.9 | 64.2 | loop | met |
 | function_tt | -2 to 2 dB | 0.19 |  |  |  |  | function | met |
 | function | -6 to 3 dB | 0.19 | -2.10 | -1.42 | -2.09 | -1.38 | function | met |
 | model_f0 | at most 3 % | 0.21 | 0.24 | 0.19 | 0.22 | 0.21 | model | met |
-| startup_states | at most 5 ms, every sample | 1.77 (worst of 30) |  |  |  |  | startup, 30 samples | met |
-| startup_states_corners | at most 5 ms | 1.70 | 2.78 | 0.89 | 2.81 | 1.03 | startup | met |
+| startup_states | at most 5 ms, every sample | 1.78 (worst of 30) |  |  |  |  | startup, 30 samples | met |
+| startup_states_corners | at most 5 ms | 1.71 | 2.78 | 0.89 | 2.81 | 1.03 | startup | met |
 | resistor_coefficient | at most 1 % | 0.0019 | 0.0074 | 0.0220 | 0.0072 | 0.0223 | ptat_block | met |
 | model_f0_band | 800 to 1200 Hz | 967 | 813 | 1178 | 815 | 1178 | model | met |
 | lp_low | -1.5 to 1.5 dB | -0.18 | -0.17 | -0.22 | -0.18 | -0.19 | ac | met |
@@ -70,19 +70,18 @@ the Verilog-A model with the channel on the same AC sweep.
 | supply_step | at most 3 % | 1.01 | 1.48 | 0.79 | 1.83 | 0.87 | supply | met |
 | trim_test | at most 3 % from 1 kHz at 27 C, 1.8 V | 0.62 | 1.02 | 0.21 | 0.81 | 1.25 | trim | met |
 | trim_corner | at most 5 % from 1 kHz at the corner | 0.62 | 0.32 | 1.14 | 2.28 | 2.89 | trim | met |
-| trim_spread | sigma/mean at most 0.02 | 0.0135 |  |  |  |  | trim, 30 samples | met |
+| trim_spread | sigma/mean at most 0.02 | 0.0155 |  |  |  |  | trim, 30 samples | met |
 
-The rows from startup_states down are the project's own. The figures come from the channel's sign-off
-run in the `.ci/run` of commit 78c69d0 on a clean clone, the first after the trim and the cascoded test
-path, except the two dr rows, which come from the `.ci/run` of commit 0f9c64b. That run of 78c69d0 ended
-SIGNOFF FAIL because all five dr runs passed signoff's 30-minute limit while `make crossings` took the
-same 8 cores; every other row was met. A second `.ci/run`, of commit 7fb3c5d on a clean clone, took 2409 s
-and also ended SIGNOFF FAIL: two of the five dr runs passed the 30-minute limit, the first 20 minutes of it
-beside the stopped grid run, and every other row and all four faults passed. The dr transients now carry
-the test mirror's 204 unit instances, which is the likely cause of their longer runs; it was not measured. The drawn core has zero DRC errors in
-the kit's KLayout deck and in Magic's full rules, and its LVS matches (`signoff run signoff/core.toml`, in
-the `.ci/run` of commit 0f9c64b, 851 s on 8 cores in all). The matching check (`make matching`) passed on
-all three rows in that run.
+The rows from startup_states down are the project's own. The figures come from the two sign-off runs in
+the `.ci/run` of commit 0dba7fe on a clean clone with an empty HOME, on 8 cores: the channel's run ended
+SIGNOFF PASS in 1649 s and the core's in 70 s, 1734 s for the whole `.ci/run`. The five dr runs took
+1144 s to 1296 s each of signoff's 30-minute limit for a run, with the other benches on the same cores.
+Before the test mirror's output was netlisted as one instance with mult = 200 (the note on the test path),
+its 200 instances brought the dr run at fast to 1751 s beside one other run, and two `.ci/run`s of the
+trim's commits (78c69d0, 7fb3c5d) ended SIGNOFF FAIL on dr runs past that limit while other runs shared
+the cores. The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and its
+LVS matches (`signoff run signoff/core.toml`, same `.ci/run`). The matching check (`make matching`)
+passed on all three rows in that run.
 
 - The DR estimate includes the PTAT resistor's thermal noise, which ngspice's .noise leaves out of the
   kit's behavioural resistor body. The dr bench adds it beside the body.
@@ -116,7 +115,7 @@ Python 3.11 with numpy, scipy and matplotlib, KLayout's Python module (klayout.d
 script and the matching check, Magic and Netgen for the extraction and LVS, and `signoff`, the sign-off command that judges every row of the specification at each corner and the
 drawn core's DRC and LVS. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, with its reason. The last complete runs of both
-configurations, of commit 0f9c64b, ended SIGNOFF PASS; the stretch DR row, which gates nothing, is printed as missed at tt,
+configurations, in the `.ci/run` of commit 0dba7fe, ended SIGNOFF PASS; the stretch DR row, which gates nothing, is printed as missed at tt,
 slow and sf_cold and stands in `signoff/pending`.
 
 ```
