@@ -164,7 +164,7 @@ Electrical characteristics
 --------------------------
 
 The figures come from the sign-off runs of the channel and of the drawn core in the `.ci/run` of commit
-0dba7fe on a clean clone, after the trim and the cascoded test path, except the model's THD, which comes
+eb1a346 on a clean clone, after the trim and the cascoded test path, except the model's THD, which comes
 from ``make sweep``. The README's results table holds every row from the same run. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C), fast
 (ff, 1.98 V, 70 C, low R and C), sf_cold (sf, 1.62 V, 0 C, high R and C) and fs_hot (fs, 1.98 V, 70 C, low
 R and C), each with the PTAT resistor's coefficient applied at the corner's temperature. Minimum and

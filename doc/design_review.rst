@@ -293,8 +293,9 @@ figure is wrong, *hides* means a failure could pass unseen.
        W = 8, L = 4 device (32 um2, 1.55 % of current), so with the private copy and the output the test
        path carried about 1.7 %, and trimmed sigma would have been about 2.2 %, wider than untrimmed.
      - degrades trimmed f0
-     - The test diode is four units and the output 200 units of the same size, each its own instance
-       (128 um2 and 6400 um2). Trimmed f0 under mismatch is judged by its spread over 30 samples, which
+     - The test diode is four units, each its own instance, and the output 200 units of the same size,
+       one instance with mult = 200, whose mismatch the kit divides by sqrt(200) as for 200 independent
+       units (128 um2 and 6400 um2; the note on the test path). Trimmed f0 under mismatch is judged by its spread over 30 samples, which
        includes the core's own part that ITEST does not see.
      - row ``trim_spread`` (trim bench, 30 samples at tt); row ``f0_mismatch`` stays at the default code.
    * - R25

@@ -73,9 +73,12 @@ the Verilog-A model with the channel on the same AC sweep.
 | trim_spread | sigma/mean at most 0.02 | 0.0155 |  |  |  |  | trim, 30 samples | met |
 
 The rows from startup_states down are the project's own. The figures come from the two sign-off runs in
-the `.ci/run` of commit 0dba7fe on a clean clone with an empty HOME, on 8 cores: the channel's run ended
-SIGNOFF PASS in 1649 s and the core's in 70 s, 1734 s for the whole `.ci/run`. The five dr runs took
-1144 s to 1296 s each of signoff's 30-minute limit for a run, with the other benches on the same cores.
+the `.ci/run` of commit eb1a346 on a clean clone with an empty HOME, on 8 cores: installation 7 s, unit
+tests 6 s, the channel's run SIGNOFF PASS in 1580 s, the core's SIGNOFF PASS in 70 s, 1665 s for the whole
+`.ci/run`. The five dr runs took 1084 s to 1243 s each of signoff's 30-minute limit for a run, with the
+other benches on the same cores. The `.ci/run` of commit 0dba7fe, before the dr bench was moved first in
+the channel's configuration, gave the same figures, to the five digits compared at every row, in 1734 s.
+
 Before the test mirror's output was netlisted as one instance with mult = 200 (the note on the test path),
 its 200 instances brought the dr run at fast to 1751 s beside one other run, and two `.ci/run`s of the
 trim's commits (78c69d0, 7fb3c5d) ended SIGNOFF FAIL on dr runs past that limit while other runs shared
@@ -115,7 +118,7 @@ Python 3.11 with numpy, scipy and matplotlib, KLayout's Python module (klayout.d
 script and the matching check, Magic and Netgen for the extraction and LVS, and `signoff`, the sign-off command that judges every row of the specification at each corner and the
 drawn core's DRC and LVS. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, with its reason. The last complete runs of both
-configurations, in the `.ci/run` of commit 0dba7fe, ended SIGNOFF PASS; the stretch DR row, which gates nothing, is printed as missed at tt,
+configurations, in the `.ci/run` of commit eb1a346, ended SIGNOFF PASS; the stretch DR row, which gates nothing, is printed as missed at tt,
 slow and sf_cold and stands in `signoff/pending`.
 
 ```
