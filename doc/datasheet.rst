@@ -127,9 +127,9 @@ Ports
      - input
      - near 0.72 V at tt
      - Signal current only. The DC bias I_O is made on chip, and the source must draw no DC from the
-       node. Every bench feeds it through 10 Gohm in parallel with 0.3 pF, returned to the node's own
-       voltage. The modulation index m is the signal's peak over I_P, the PTAT current that
-       sets I_O.
+       node. The source must be 10 Gohm or more in parallel with 0.3 pF, returned to the node's own
+       voltage, as in every bench. With little or no source capacitance the input loop oscillates.
+       The modulation index m is the signal's peak over I_P, the PTAT current that sets I_O.
    * - IBP
      - output
      - sink, loaded in every bench by a pfet diode (W = 8, L = 4) to VDD
@@ -472,9 +472,9 @@ Model
      - none
      - model, model
 
-The followers' loops set the phase-margin row. The input loop reads 79.9 deg at tt, 81.4 deg at slow,
-77.9 deg at fast, 79.4 deg at sf_cold and 80.0 deg at fs_hot (loop bench, extracted core, the note on
-the input loop read through a right-half-plane pair). The function bench plays a fixed 1 kHz tone, so
+The followers' loops set the phase-margin row. With the source that IIN needs (pin table), the input
+loop reads 79.9 deg at tt, 81.4 deg at slow, 77.9 deg at fast, 79.4 deg at sf_cold and 80.0 deg at
+fs_hot (loop bench, extracted core, the note on the input loop read through a right-half-plane pair). The function bench plays a fixed 1 kHz tone, so
 its BP gain falls at the other corners, where f0 moves away from 1 kHz.
 
 The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and its LVS
@@ -512,7 +512,8 @@ capacitance and slope factor. A production tester uses it as follows:
 
 The channel keeps filtering while TEST_EN is high. f0 moves by less than 0.001 % (testmode bench, every
 corner, extracted core), because the test mirror's gate stays biased from its own copy of 2 I_O and
-TEST_EN switches only the drain. The supply current rises by the test current while it is enabled.
+TEST_EN switches only the drain. The VDD current does not change, because the test current flows from
+the ITEST pad to VSS.
 
 Accuracy of the prediction (testmode bench, extracted core, no mismatch; the locked corners from the
 testmode runs of the note on the test path, the grid from ``make crossings``):

@@ -8,7 +8,7 @@ running the first cut, R12 to R16 from a review of the plan for the corners, the
 R17 to R20 from a reading of the landed design against the whole corner grid and the architecture's f0
 budget, R21 and P1 to P5 from a read of the drawn core, its extraction and its well junctions, S9 to
 S14 from a review of the proposed changes for f0 over the corners, made by a reader with no part in them, R22 to R26
-from a review of the plan for the f0 trim, and M1 to M17 from a comparison of the model's draft equations with the core's netlist, made before
+from a review of the plan for the f0 trim, R27 from a run of the channel without the bench's source capacitance, and M1 to M17 from a comparison of the model's draft equations with the core's netlist, made before
 the model was built. The figures of M1 to M17 come from operating-point and AC decks of the channel at
 tt on the schematic core, unless a row names another run.
 No limit of the specification was eased for any of them.
@@ -315,6 +315,12 @@ figure is wrong, *hides* means a failure could pass unseen.
        corners, and the spread of I_P R25/U_T over 0 C to 70 C at tt is 0.87 % at code 0 and 0.38 % at
        code 31 against 0.59 % at the default (ptat block bench, schematic).
      - the note on the trim code's ends; the trim bench.
+   * - R27
+     - The loop bench's cut at XMIN's gate leaves the follower's loop through IIN closed; with no source
+       capacitance v_in oscillates, 401 mV peak to peak.
+     - hides
+     - IIN's pin rows name the 0.3 pF source.
+     - one-off startup run, tt, extracted core.
    * - P1
      - The drawn core declared none of the kit's fill-block layers. Over the E-cell rows 1526 um2 of the
        2061 um2 of diffusion lay more than 0.5 um from any met1, open on met2 to met4, and the gate-track

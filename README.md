@@ -156,7 +156,7 @@ when it disagrees with the simulator's temperature.
 | port | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 V to 1.98 V |
-| IIN | input | signal current only; the DC bias I_O is made on chip; the node sits near 0.72 V at tt |
+| IIN | input | signal current only; the DC bias I_O is made on chip; the node sits near 0.72 V at tt. The source must be 10 Gohm or more in parallel with 0.3 pF, returned to the node's own voltage, as in every bench. With little or no source capacitance the input loop oscillates. |
 | IBP, ILP, IHP | output | sink currents; DC parts I_O, 2 I_O and 2 I_O; unity gain in each pass band |
 | TEST_EN | input | static CMOS level, high enables the test current |
 | ITEST | output | sink current of 100 I_O when enabled, read with the pad at 0.9 V; 1.6 pA when not (16 pA at fast) |
