@@ -75,8 +75,12 @@ the Verilog-A model with the channel on the same AC sweep.
 The rows from startup_states down are the project's own. The figures come from the two sign-off runs in
 the `.ci/run` of commit eb1a346 on a clean clone with an empty HOME, on 8 cores: installation 7 s, unit
 tests 6 s, the channel's run SIGNOFF PASS in 1580 s, the core's SIGNOFF PASS in 70 s, 1665 s for the whole
-`.ci/run`. The five dr runs took 1084 s to 1243 s each of signoff's 30-minute limit for a run, with the
-other benches on the same cores. The `.ci/run` of commit 0dba7fe, before the dr bench was moved first in
+`.ci/run`. The five dr runs took 1084 s to 1243 s each, with the other benches on the same cores. The
+`.ci/run` of commit 3cd0e62, on a busier machine with the same 8 cores, gave every row's worst figure and
+range over the corners as in the table, to the digits printed: both configurations SIGNOFF PASS, the
+channel's run in 2915 s, the core's in 152 s, 3098 s for the whole `.ci/run`. Its five dr runs took
+1925 s to 2209 s each, past signoff's default of 30 minutes a run, so the channel's configuration gives
+the dr bench 60 minutes (`minutes = 60`). The `.ci/run` of commit 0dba7fe, before the dr bench was moved first in
 the channel's configuration, gave the same figures, to the five digits compared at every row, in 1734 s.
 
 Before the test mirror's output was netlisted as one instance with mult = 200 (the note on the test path),
@@ -118,7 +122,7 @@ Python 3.11 with numpy, scipy and matplotlib, KLayout's Python module (klayout.d
 script and the matching check, Magic and Netgen for the extraction and LVS, and `signoff`, the sign-off command that judges every row of the specification at each corner and the
 drawn core's DRC and LVS. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, with its reason. The last complete runs of both
-configurations, in the `.ci/run` of commit eb1a346, ended SIGNOFF PASS; the stretch DR row, which gates nothing, is printed as missed at tt,
+configurations, in the `.ci/run` of commit 3cd0e62, ended SIGNOFF PASS; the stretch DR row, which gates nothing, is printed as missed at tt,
 slow and sf_cold and stands in `signoff/pending`.
 
 ```
