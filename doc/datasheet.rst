@@ -474,8 +474,9 @@ Model
 
 The followers' loops set the phase-margin row. With the source that IIN needs (pin table), the input
 loop reads 79.9 deg at tt, 81.4 deg at slow, 77.9 deg at fast, 79.4 deg at sf_cold and 80.0 deg at
-fs_hot (loop bench, extracted core, the note on the input loop read through a right-half-plane pair). The function bench plays a fixed 1 kHz tone, so
-its BP gain falls at the other corners, where f0 moves away from 1 kHz.
+fs_hot (loop bench, extracted core, the note on the input loop read through a right-half-plane pair).
+The function bench plays a fixed 1 kHz tone, so its BP gain falls at the other corners, where f0 moves
+away from 1 kHz.
 
 The drawn core has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and its LVS
 matches (core configuration).
